@@ -1,0 +1,36 @@
+# yelenv: build, tests and sign-off
+
+PYTHON ?= python3
+# Every configuration in signoff/, less the limits files that they include
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all check test signoff decode-tt lock sources
+
+all: cosim tables
+
+include mk/logic.mk
+include mk/tables.mk
+
+# Committed generated source: it must equal what its generator writes now.
+sources:
+	mkdir -p build
+	$(PYTHON) -m yelenv.prbs --preamble 48 --bits 32 --output build/decode_source.inc
+	cmp build/decode_source.inc benches/decode_source.inc
+
+test: all sources
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+check: test signoff
+
+# Main job: the whole circuit decoding at typical, with its plot
+decode-tt: all
+	signoff sim signoff/yelenv.toml decode --corner tt
+	$(PYTHON) -m yelenv.plot_decode build/signoff/yelenv.sim.decode/spec/decode/tt doc/decode_tt.png \
+		--title "decode bench, schematic, tt 1.8 V 27 C"
+
+# Refresh the copy of the locked limits (run by hand, never in CI)
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .

@@ -1,0 +1,67 @@
+* yelenv offset bench: comparator window at mid-scale, then after calibration, carrier off
+.include ../spice/yelenv_top.spice
+
+.param vdd=1.8
+.param ipeak=280n
+.param raw_start=30u trim_start=117u
+.csparam vdd_value = {vdd}
+.csparam raw_from = {raw_start+4u}
+.csparam raw_to = {raw_start+36u}
+.csparam trim_from = {trim_start+4u}
+.csparam trim_to = {trim_start+36u}
+
+* IP supply, and a separate one for the bench's own reference and loads
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+
+* IREF through a kit NMOS mirror
+ibr vbench nbr 100n
+XNBR nbr nbr 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+XNIR iref nbr 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+
+* host signals behind 1 kohm, 5 ns edges
+* EN rises at 1 us with CAL_EN low (mid-scale code), falls at 70 us, and rises again at 72 us with CAL_EN high
+ven ens 0 pwl(0 0 1u 0 1.005u {vdd} 70u {vdd} 70.005u 0 72u 0 72.005u {vdd})
+rven ens en 1k
+vcalen calens 0 pwl(0 0 70u 0 70.005u {vdd})
+rvcalen calens cal_en 1k
+vclk clks 0 pulse(0 {vdd} 0.3u 5n 5n 495n 1u)
+rvclk clks clk 1k
+
+* carrier off, 100 ohm a side
+rsp rfp 0 100
+rsn rfn 0 100
+vgndrf gndrf 0 0
+
+* test current out of VAV, so VO - VAV = ipeak x RM at the top of the triangle
+* each sweep holds the top for 1 us, so DOUT starts every window low
+itest vav 0 pwl(0 0 {raw_start} 0 {raw_start+3u} {ipeak} {raw_start+4u} {ipeak} {raw_start+20u} {-ipeak}
++ {raw_start+36u} {ipeak} {raw_start+39u} 0
++ {trim_start} 0 {trim_start+3u} {ipeak} {trim_start+4u} {ipeak} {trim_start+20u} {-ipeak}
++ {trim_start+36u} {ipeak} {trim_start+39u} 0)
+
+XTOP vdd 0 rfp rfn iref en cal_en clk dout ready vo vav gndrf yelenv_top
+
+* host loads
+XLD dout 0 0 vbench vbench dout_host sky130_fd_sc_hd__buf_1
+XLR ready 0 0 vbench vbench ready_host sky130_fd_sc_hd__buf_1
+
+.tran 10n {trim_start+40u} 0 20n
+
+.control
+save v(dout) v(vo) v(vav) v(ready) v(en)
+run
+let dout = v(dout)
+let vdiff = v(vo)-v(vav)
+let ready = v(ready)
+let en = v(en)
+set wr_singlescale
+set wr_vecnames
+wrdata offset.dat vdiff dout ready en
+echo "raw_from_s = $&raw_from" > offset.params
+echo "raw_to_s = $&raw_to" >> offset.params
+echo "trim_from_s = $&trim_from" >> offset.params
+echo "trim_to_s = $&trim_to" >> offset.params
+echo "vdd = $&vdd_value" >> offset.params
+.endc
+.end

@@ -1,0 +1,1 @@
+"""yelenv, a self-calibrating UHF ASK detector on SKY130."""
