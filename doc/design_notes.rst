@@ -132,6 +132,11 @@ whole mismatch into the centre shift. With every load made of one unit, and
 the hysteresis units reconnected as diodes during CAL, a 2 mV threshold step on
 one unit moves the centre by 0.014 mV instead of 0.20 mV (block bench, tt).
 
+A first try at moving the hysteresis units' gates used single devices of
+W = 0.8 and 2.2. The narrow unit's extra current per micron cut the first
+stage's gain during CAL from about 16 to 4.6, and 14 of 20 samples missed
+(worst 7.0 mV), which is why every load is now one unit size.
+
 What is left is the output stage's mismatch divided by the first stage's gain
 during CAL (about 9). A larger output mirror slowed the ON node and made both
 the resolve time and the worst sample worse (3.62 mV, 4 of 20). Attempt 3 was
