@@ -6,15 +6,16 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all check test signoff decode-tt lock sources
 
-all: cosim tables
+all: cosim tables gds
 
 include mk/logic.mk
 include mk/tables.mk
+include mk/layout.mk
 
 # Committed generated source: it must equal what its generator writes now.
 sources:
 	mkdir -p build
-	$(PYTHON) -m yelenv.prbs --preamble 48 --bits 32 --output build/decode_source.inc
+	$(PYTHON) -m yelenv.prbs --preamble 32 --bits 32 --output build/decode_source.inc
 	cmp build/decode_source.inc benches/decode_source.inc
 
 test: all sources

@@ -3,7 +3,6 @@ yelenv comparator block bench: yelenv_schmitt with yelenv_trimdac
 .include ../spice/yelenv_schmitt.spice
 .include ../spice/yelenv_trimdac.spice
 
-.param vcm = {vdd - 0.8}
 .param rsource = 250k
 
 * run selection and levels, altered between the two runs below
@@ -23,15 +22,18 @@ vlogic vddl 0 {vdd}
 ibias vddl nb 100n
 xmnb nb nb 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 
+* common mode: the reference diode on 100 nA, as VAV sits in the core
+iref vref 0 100n
+xmref vref vref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
+
 * input: INP behind the detector's load resistance, INN on VAV behind the same
-vcm cm 0 {vcm}
 vsweep sweep 0 pwl(0 -0.06 2u -0.06 22u 0.06 42u -0.06 44u -0.025 45u -0.025 55u 0.025 65u -0.025
 + 66u -0.025 67u 0 77u 0.045 87u 0 88u 0 89u 0 99u -0.045 109u 0)
 vstep step 0 pwl(0 -0.06 2u -0.06 2.01u {vstep_up} 3u {vstep_up} 3.01u {vstep_down} 4u {vstep_down}
 + 5u {vres_low} 6.5u {vres_low} 6.51u {vres_high} 8u {vres_high} 8.01u {vres_low} 9.5u {vres_low})
-bsource source 0 v = {vcm} + {sweep_on} * v(sweep) + {step_on} * v(step)
+bsource source 0 v = v(vref) + {sweep_on} * v(sweep) + {step_on} * v(step)
 rinp source inp {rsource}
-rinn cm inn {rsource}
+rinn vref inn {rsource}
 cinn inn 0 1p
 
 * logic: code 16, then 0, then 31, each bit through a kit buffer

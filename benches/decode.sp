@@ -2,9 +2,10 @@
 .include ../spice/yelenv_top.spice
 
 .param vdd=1.8
-.param h=0.2 bitrate=2e6 amp=0.2 fcarrier=915e6 tmax=190p
-.param tbit={1/bitrate} tcarrier=44u
-.param tfirst={tcarrier+48*tbit} tend={tcarrier+82*tbit+0.2u}
+.param h=0.2 bitrate=2e6 amp=0.2 fcarrier=915e6
+.param rsupply=1m vstep=0 vripple=0 fripple=1.37e6
+.param tbit={1/bitrate} tcarrier=50u
+.param tfirst={tcarrier+32*tbit} tend={tcarrier+66*tbit+0.2u}
 .csparam vdd_value = {vdd}
 .csparam tbit_value = {tbit}
 .csparam tfirst_value = {tfirst}
@@ -12,8 +13,13 @@
 .csparam tcarrier_value = {tcarrier}
 .csparam fcarrier_value = {fcarrier}
 
-* IP supply, and a separate one for the bench's own reference and loads
-vdd vdd 0 {vdd}
+* IP supply behind its source resistance, and a separate one for the bench's own reference and loads
+* The supply case steps it by vstep in 50 ns a third of the way into the data, and ripples it at
+* fripple, which no bit rate divides.
+bvdd vdds 0 v = {vdd} + {vstep} * min(max((time - {tfirst + 10.3*tbit}) / 50n, 0), 1)
++ + {vripple} * sin(2*pi*{fripple}*time)
+rvdd vdds vdd {rsupply}
+vdd vdd vddi 0
 vbench vbench 0 {vdd}
 
 * IREF through a kit NMOS mirror
@@ -31,7 +37,7 @@ rvcalen calens cal_en 1k
 vclk clks 0 pulse(0 {vdd} 0.3u 5n 5n 495n 1u)
 rvclk clks clk 1k
 
-* envelope: off until tcarrier, then the preamble and the data
+* envelope: off until the loop has settled after calibration, then the preamble and the data
 .include decode_source.inc
 
 * differential carrier, 100 ohm a side
@@ -41,13 +47,15 @@ rsp sp rfp 100
 rsn sn rfn 100
 vgndrf gndrf 0 0
 
-XTOP vdd 0 rfp rfn iref en cal_en clk dout ready vo vav gndrf yelenv_top
+XTOP vddi 0 rfp rfn iref en cal_en clk dout ready vo vav gndrf yelenv_top
 
 * host loads
 XLD dout 0 0 vbench vbench dout_host sky130_fd_sc_hd__buf_1
 XLR ready 0 0 vbench vbench ready_host sky130_fd_sc_hd__buf_1
 
-.tran 1n {tend} {tcarrier-1u} {tmax}
+* No step cap: with the carrier off the step grows to the clock's edges, and with it on the
+* truncation error holds the step near 100 ps (design notes, Carrier time step).
+.tran 1n {tend} {tcarrier-1u}
 
 .control
 save v(dout) v(vo) v(vav) v(env) v(ready) i(vdd)
@@ -57,7 +65,7 @@ meas tran ready_v find v(ready) at=$&tcarrier_value
 let dout = v(dout)
 let vdiff = v(vo)-v(vav)
 let env = v(env)
-let idd_ua = -idd_mean*1e6
+let idd_ua = idd_mean*1e6
 print idd_ua
 set wr_singlescale
 set wr_vecnames
@@ -65,6 +73,7 @@ wrdata decode.dat dout vdiff env
 echo "bit_s = $&tbit_value" > decode.params
 echo "t_first_s = $&tfirst_value" >> decode.params
 echo "n_bits = 32" >> decode.params
+echo "n_preamble = 32" >> decode.params
 echo "vdd = $&vdd_value" >> decode.params
 echo "f_carrier_hz = $&fcarrier_value" >> decode.params
 .endc

@@ -3,8 +3,8 @@
 .param vdd=1.8
 .param h=0.1 fmod=1e6 fcarrier=915e6 tmax=97p
 .param amp1=0.05 amp2=0.2 amp3=0.5
-.param t2=16u t3=32u tend=60.5u
-.param from1=12u to1=16u from2=28u to2=32u from3=56u to3=60u
+.param t2=16u t3=32u tend=48.5u
+.param from1=12u to1=16u from2=28u to2=32u from3=44u to3=48u
 .csparam vdd_value = {vdd}
 .csparam h_value = {h}
 .csparam fmod_value = {fmod}
@@ -27,11 +27,21 @@ ibr vdd nbr 100n
 XNBR nbr nbr 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 XNIR iref nbr 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 
-* mid-scale trim, CAL low
+* mid-scale trim
 vt4 t4 0 {vdd}
 vt0 t0 0 0
 
-* carrier level, rising in steps of 1 us
+* CAL high for the first 6 us of each level, then low
+* The error amplifier's start-up boost brings VB to each level's settled state in a few us. In
+* reception the loop alone slews VB by 10 mV/us and settles on a 6 us time constant, which would
+* leave VB still moving in the windows.
+* The CAL edges sit 0.25 us after the level and modulation edges: breakpoints on one instant
+* stop a run with "timestep too small".
+vcal cals 0 pwl(0 {vdd} 6.25u {vdd} 6.255u 0 {t2+0.25u} 0 {t2+0.255u} {vdd} {t2+6.25u} {vdd} {t2+6.255u} 0
++ {t3+0.25u} 0 {t3+0.255u} {vdd} {t3+6.25u} {vdd} {t3+6.255u} 0)
+XBCAL cals 0 0 vdd vdd cal sky130_fd_sc_hd__buf_1
+
+* carrier level, rising in steps of 1 us at the start of each level
 vlev lev 0 pwl(0 0 0.2u {amp1} {t2} {amp1} {t2+1u} {amp2} {t3} {amp2} {t3+1u} {amp3})
 * square modulation with 50 ns edges
 vmod mod 0 pulse(1 {1-h} {0.5/fmod} 50n 50n {0.5/fmod-50n} {1/fmod})
@@ -44,7 +54,7 @@ rsn sn rfn 100
 vgndrf gndrf 0 0
 
 XBIAS rfp rfn vb g1 g2 0 yelenv_bias
-XCORE vdd 0 gndrf g1 g2 vb vo vav iref en 0 t4 t0 t0 t0 t0 douta yelenv_core
+XCORE vdd 0 gndrf g1 g2 vb vo vav iref en cal t4 t0 t0 t0 t0 douta yelenv_core
 XLD douta 0 0 vdd vdd dout sky130_fd_sc_hd__buf_2
 
 .tran 1n {tend} {from1-1u} {tmax}

@@ -2,7 +2,7 @@
 .include ../spice/yelenv_top.spice
 
 .param vdd=1.8
-.param ipeak=280n
+.param ipeak=175n
 .param raw_start=30u trim_start=117u
 .csparam vdd_value = {vdd}
 .csparam raw_from = {raw_start+4u}
@@ -33,7 +33,7 @@ rsp rfp 0 100
 rsn rfn 0 100
 vgndrf gndrf 0 0
 
-* test current out of VAV, so VO - VAV = ipeak x RM at the top of the triangle
+* test current out of VAV, so VO - VAV = ipeak x RM (70 mV with RM 400 kohm) at the top of the triangle
 * each sweep holds the top for 1 us, so DOUT starts every window low
 itest vav 0 pwl(0 0 {raw_start} 0 {raw_start+3u} {ipeak} {raw_start+4u} {ipeak} {raw_start+20u} {-ipeak}
 + {raw_start+36u} {ipeak} {raw_start+39u} 0

@@ -64,10 +64,18 @@ no cap (truncation error only)   1.5434        69.29        0.48433
 
 Truncation error control alone takes about four points a carrier period and
 overstates IAV by 1.7 %. The envelope bench, whose gain row reads the swing,
-caps the step at 97 ps and costs about 0.38 ms a step at tt. The decode bench
-reads only edges and levels, so it caps the step at 190 ps, where IAV is exact
-and the swing 2 % high. The whole top costs about 1.1 ms a step, and a decode
-run at the smaller cap took 19 minutes on a loaded machine.
+caps the step at 97 ps and costs about 0.38 ms a step at tt.
+
+The decode bench first capped the step at 190 ps over the whole run, and a
+third of its 670,000 steps went to the 44 us of calibration with the carrier
+off. It now has no cap at all. On the whole top the step during the carrier
+stays near 100 ps without one (median 100 ps, 5 % of steps under 74 ps, over
+the 41 us of carrier), and ``.options trtol=1`` gave the same 644,352 time
+points as the default, so the truncation error tolerance is not what sets it
+there. The uncapped run at tt gave the landed figures to the rounding: 0 bit
+errors, 3.299 uA, a latency of 164 ns against 163 ns, a pulse of 68.0 mV
+against 68.3 mV and a lobe of 6.33 mV against 6.4 mV, in 14 minutes with
+eight other simulations on the machine.
 
 Runs stopped at a clock edge
 ----------------------------
@@ -170,3 +178,149 @@ Three slips were tried before one was kept.
 The kept fault leaves the error amplifier's mirror load at the minimum length,
 which takes the loop's DC gain to 24.2 to 28.1 dB against the limit of 36 dB
 at the three corners.
+
+Decode margin too thin for layout
+---------------------------------
+
+The first cut decoded at every corner, but with little to spare. At ff, 1.98 V,
+70 C and 200 mV the smallest edge pulse of VO - VAV was 56 mV against a half
+window of 35 mV, and at ss, 1.62 V, -20 C and 500 mV the loop's reversed lobe
+inside a run reached 24 mV against a half window of 29 mV. We aimed at a pulse
+of at least twice the half window and a lobe of at most half of it, at every
+corner, at 200 and 500 mV and h = 20 %.
+
+The pulse is the envelope current step times RM, and the lobe is the loop
+pulling VAV back during a run, RM CM dVAV/dt with dVAV/dt set by the loop's
+unity gain. So the pulse scales with RM, and the lobe with RM, CM and the
+loop's unity gain. We raised RM from 250 to 400 kohm, took CM from four MIM
+units to three, and made CC 4 pF instead of 1 pF, which brings the loop's
+unity gain in reception from 64 to 25 kHz. The start-up boost grew from three
+to seven times the tail, so the loop still settles inside the calibration's
+24 clocks.
+
+The table gives the smallest edge pulse and the largest lobe in a run, in mV,
+from a short deck of core and bias with the carrier at 91.5 MHz instead of
+915 MHz (CAL low, mid-scale code, schematic with the estimated wire loads).
+At tt it gave 70.6 mV and 6.6 mV for the first cut, where the decode bench
+gave 68.3 mV and 6.4 mV. The half windows come from the comparator bench with
+its common mode on the reference diode.
+
+==========  ===========  ==================  ==================  ==================  ==================
+Corner      Half window  Pulse 200 mV        Lobe 500 mV         Pulse 500 mV        Lobe 200 mV
+                         (before, after)     (before, after)     (before, after)     (before, after)
+==========  ===========  ==================  ==================  ==================  ==================
+tt          32.0         70.6, 101.1         20.2, 10.3          204, 321            6.6, 3.7
+ss_cold     29.2         85.3, 122.5         24.2, 14.9          239, 409            8.5, 4.6
+ff_hot      34.9         56.9, 80.2          15.8, 7.9           167, 257            4.7, 2.7
+==========  ===========  ==================  ==================  ==================  ==================
+
+Every pulse is now more than twice its half window (2.3 at ff_hot). The lobe
+at ss_cold and 500 mV is 0.51 of the half window, just over the aim. Most of
+it is the loop still acquiring: at that corner VB falls by 140 mV when the
+carrier starts, the slew in reception is 10 mV/us, and VB is still falling by
+1.5 mV/us when the data begin. A CC of 4.5 pF made the lobe there larger
+(16.5 mV), not smaller, for the same reason, so we kept 4 pF.
+
+The slower loop costs acquisition time after the carrier starts. In the same
+short runs every preamble bit was right from the first at every corner and
+both amplitudes, except at ss_cold and 500 mV, where bits up to the 17th were
+wrong. The decode bench therefore scores the later half of its 32-bit
+preamble.
+
+Calibration short at the corners
+--------------------------------
+
+The transmission gate that shorts VO to VAV during CAL had two W = 1 devices.
+At VDD 1.62 V with VAV near the middle of the supply both are barely on, and
+a DC sweep of the gate alone, with VAV from the reference diode, gave 87 kohm
+at fs, -20 C, 1.62 V and 76 kohm at ss, 27 C, 1.62 V, a third of RM. Both
+devices are now W = 6, which gives at most 7.5 kohm over the five process
+corners at -20, 27 and 70 C and 1.62 and 1.98 V (ss, 70 C, 1.62 V is the
+worst), under RM/50.
+
+Decoding range
+--------------
+
+The bias loop holds IAV from 50 to 500 mV, but the comparator needs a pulse
+larger than its half window, and the pulse falls with the carrier. The short
+deck above, at h = 20 %, decoded every bit down to 125 mV at tt and ss_cold
+and down to 150 mV at ff_hot, and failed at 100 mV at every corner (pulse
+32 mV at tt against a 32 mV half window). The decoding range is therefore
+150 to 500 mV over the corners.
+
+Envelope bench and the slower loop
+----------------------------------
+
+With the loop's unity gain at 25 kHz the envelope bench no longer settled: at
+ss, 1.98 V, -20 C VB drifted by 2.9 mV across the 200 mV window and 2.6 mV
+across the 500 mV one, and the post script refused the record (its limit is
+0.5 mV). In reception the loop slews VB by only 10 mV/us and settles on a
+6 us time constant. Each level now starts with CAL high for 8 us, so the
+error amplifier's start-up boost brings VB to the level's settled state, and
+then runs in reception before its 4 us window. With 8 us of each on the
+schematic the drift at tt, ss_cold and ff_hot was 0.18 to 0.25 mV. On the
+extracted core a run of that length (60.5 us at the 97 ps step cap) passed the
+bench's 20 minutes with eight runs on the machine, so each level now has 6 us
+with CAL high and 6 us in reception, 48.5 us in all.
+
+Logic that wakes with EN high
+-----------------------------
+
+Only EN low clears the calibration logic, so a part whose EN is already high
+when the supply comes up starts from whatever state its flops take. If that
+state is DONE with cal high and ready low, the part stays in calibration for
+good, with the hysteresis bypassed and VO shorted to VAV. The DONE state now
+drives cal low and ready high on every clock, so any power-up state ends with
+the comparator in reception. The trim code of such a part is still not the
+searched one, so EN must be low until the supply is up (README, Ports). The
+Icarus reset test forces the logic into that state with EN high and fails the
+logic bench if cal is still high two clocks later; it did with the old RTL.
+
+Crossings
+---------
+
+Each block's shortest bench ran once at the four crossings of the supply,
+temperature and passives ranges (configuration signoff/crossings/yelenv_crossings.toml,
+`signoff sim ... --corner NAME`). These runs used the schematic with the
+estimated wire loads, before the core was drawn, and the envelope runs at
+the first two crossings used the old envelope bench, which did not settle
+(the note above). Their envelope rows were run again on the extracted core.
+
+=========================  ============  ===========  ===========  ===========  ===========  ===========
+Crossing                   Loop DC gain  Loop PM      Unity gain   EN to READY  Half window  Comparator
+                                                                                             delay
+=========================  ============  ===========  ===========  ===========  ===========  ===========
+ss, 1.98 V, -20 C          42.5 dB       81.7 deg     28.2 kHz     41.3 us      28.2 mV      169 ns
+ff, 1.62 V, 70 C           40.9 dB       83.2 deg     22.1 kHz     43.3 us      35.5 mV      162 ns
+ss, 1.62 V, -20 C, low RC  42.3 dB       81.7 deg     30.5 kHz     43.6 us      29.2 mV      200 ns
+ff, 1.98 V, 70 C, high RC  41.3 dB       83.1 deg     20.4 kHz     41.3 us      34.9 mV      155 ns
+=========================  ============  ===========  ===========  ===========  ===========  ===========
+
+The envelope bench gave a gain of 19.8 dB and an IAV change of 3.6 % at
+ss, 1.62 V, -20 C with low passives, and 19.9 dB and 2.9 % at ff, 1.98 V,
+70 C with high passives. Every row that these benches hold is met at every
+crossing, and no block stopped working.
+
+Two terms of the offset after trim
+----------------------------------
+
+Two terms of the open offset row were found in review and are recorded here
+for the next attempt. The trim step is 1.36 mV a code while CAL is high but
+1.46 mV in reception at tt (1.18 mV at ss_cold, 1.85 mV at ff, 1.62 V, 70 C),
+because the hysteresis units change the first stage's gain. A raw offset is
+therefore corrected with an error of 7 to 30 % of itself. And the nominal
+offset after trim, 0.80 to 1.11 mV at the three corners, is mostly the
+half-LSB quantisation of the search.
+
+Offset bench sweep after RM grew
+--------------------------------
+
+The offset bench sweeps VO - VAV with a triangle of test current out of VAV,
+which reaches ipeak x RM. Its 280 nA was set for RM = 250 kohm (70 mV). With
+RM at 400 kohm the sweep reached 112 mV and ran 1.6 times faster, and on the
+extracted core, whose comparator is slower (latency 256 ns in the decode
+bench at tt against 145 ns on the schematic), the trip points moved with the
+sweep: the window read 80 to 90 mV against 64 mV in the comparator bench, and
+positive raw offsets of 1.5 to 4 mV were left by the search, whose own
+decisions are static. The test current is now 175 nA, which restores the
+70 mV sweep.

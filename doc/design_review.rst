@@ -117,3 +117,86 @@ Cases from the second review
      - yelenv_trimdac adds half an LSB while CAL is high, which centres the
        residual. The cosimulation test checks both ends of a code step.
      - offset bench (offset, offset_mismatch), tests/test_cosim.py.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was reviewed by reading every cell and bench and by short
+decks. Each case below was then run once as the shortest simulation that shows
+it, and the fix and the covering row or run are given. Rows named here are the
+project's own, in the sign-off configuration, and judge the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - At ff, 1.98 V, 70 C and 200 mV the smallest edge pulse was 50 to
+       57 mV against a 35 mV half window, and the decode bench scored only the
+       data, not the preamble.
+     - RM 400 kohm, CM three MIM units, CC 4 pF (design notes, Decode margin
+       too thin for layout). The post script scores the later half of the
+       preamble and prints the eye.
+     - decode at every corner: decode_preamble (max 0) and decode_eye
+       (at least 0.5 bit), with pulse_mv and lobe_mv printed.
+   * - C2
+     - At ss, 1.62 V, -20 C and 500 mV the lobe inside a run was 24.7 mV
+       against a 28.5 mV trip.
+     - As C1: the loop's unity gain in reception fell from 64 to 25 kHz, and
+       the lobe there is 14.9 mV against a 29.2 mV half window.
+     - decode_500mv at tt, and the margin table in the design notes.
+   * - a
+     - Deep modulation, h = 90 %, at 200 and 500 mV: a step from a run of
+       zeros to a run of ones moves the pair's current several times over.
+     - none needed where the rows are met.
+     - decode_deep and decode_deep_500mv at tt.
+   * - b
+     - Decode at 500 mV and h = 20 %, the top of the carrier range.
+     - as C2.
+     - decode_500mv at tt.
+   * - c
+     - A supply step and ripple during reception.
+     - none needed where the row is met (CM already returns to VDD).
+     - decode_supply at tt: VDD behind 20 ohm, a 10 mV step in 50 ns and
+       3 mV of ripple at 1.37 MHz during the data.
+   * - d
+     - The crossings of the supply, temperature and passives ranges had not
+       been run.
+     - none needed: every row of the shortest benches was met.
+     - design notes, Crossings.
+   * - e
+     - The carrier started 1.7 us after CAL fell, before VB was within 1 mV.
+     - The carrier starts at 50 us, about 6 us after READY; the startup bench
+       puts VB within 1 mV by READY at every corner.
+     - decode and startup at every corner.
+   * - f
+     - The calibration short was 87 kohm at fs, -20 C, 1.62 V.
+     - W = 6 for both devices, at most 7.5 kohm over the corners (design
+       notes, Calibration short at the corners).
+     - the DC sweep recorded in the design notes, and the offset bench.
+   * - g
+     - DOUT showed the search's decisions during CAL, and a part woken with EN
+       high could stay in calibration.
+     - DOUT is gated by READY in yelenv_top. DONE drives cal low every clock,
+       and the port table says that EN must be low until the supply is up.
+     - logic bench (the Icarus reset test forces the stuck state).
+   * - h
+     - The comparator bench's common mode missed VAV by about 0.12 V.
+     - It takes its common mode from a reference diode on 100 nA.
+     - comparator bench (`signoff sim`).
+   * - i
+     - The README claimed decoding from 50 mV; at 100 mV the pulse is under
+       the window.
+     - The README states 150 to 500 mV, from short runs at every corner.
+     - design notes, Decoding range.
+   * - C4
+     - The trim step differs between CAL (1.36 mV a code at tt) and reception
+       (1.46 mV), so a raw offset is corrected with an error of 7 to 30 % of
+       itself, and the nominal offset after trim is mostly the half-LSB
+       quantisation.
+     - none yet, it belongs to the open offset row.
+     - offset_mismatch, pending.

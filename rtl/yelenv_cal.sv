@@ -112,7 +112,12 @@ module yelenv_cal #(
                     end
                 end
 
-                DONE: ;
+                // Held every clock, so a part that powers up in DONE with en already high
+                // (its flops never cleared) still releases cal and raises ready.
+                DONE: begin
+                    cal   <= 1'b0;
+                    ready <= 1'b1;
+                end
 
                 default: state <= IDLE;
             endcase

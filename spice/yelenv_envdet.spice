@@ -20,22 +20,22 @@ XM3H VO VAV VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 
 XM3I VO VAV VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1
 XM3J VO VAV VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1
 
-* RM, 250 kohm (770 squares)
-* sets the edge pulse to about 0.56 uA x 250 kohm = 140 mV at h = 20 % and 200 mV
-XRM VO VAV VSS sky130_fd_pr__res_high_po w=0.35 l=270
+* RM, 400 kohm (1234 squares)
+* pulse at h = 20 %, 200 mV: 80 mV at ff, 1.98 V, 70 C, over twice the 35 mV half window
+XRM VO VAV VSS sky130_fd_pr__res_high_po w=0.35 l=432
 
-* CM, 4 x 1.46 pF to VDD
+* CM, 3 x 1.46 pF to VDD
 * returned to VDD so that M3's gate follows its source on a supply step
-* with the gates on VAV it puts f_hp = gm3/(2 pi CM) near 0.7 MHz
+* f_hp = gm3/(2 pi CM) near 0.9 MHz, and the loop's lobe scales with RM x CM
 XCM1 VAV VDD sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 XCM2 VAV VDD sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 XCM3 VAV VDD sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-XCM4 VAV VDD sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
 * calibration short, VO to VAV
-* Both halves conduct at VAV near 1 V, and minimum size keeps the charge kicked into VO small.
-XTN VO CAL VAV VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-XTP VO CALB VAV VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+* At VDD 1.62 V with VAV near mid-rail both halves are barely on (fs, -20 C), so they are wide:
+* 7.5 kohm at worst over the five process corners, -20 to 70 C and both supplies, under RM/50.
+XTN VO CAL VAV VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
+XTP VO CALB VAV VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
 XIN CALB CAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 XIP CALB CAL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1
 .ends yelenv_envdet

@@ -11,8 +11,10 @@ XBEN EN VSS VSS VDD VDD ENB sky130_fd_sc_hd__buf_1
 XBCEN CAL_EN VSS VSS VDD VDD CALENB sky130_fd_sc_hd__buf_1
 
 * comparator decision to the logic and to DOUT
+* DOUT stays low until the code is final, so the host never sees the search's decisions.
+* READY is low while EN is low, which holds DOUT low then too.
 XBCMP DOUTA VSS VSS VDD VDD COMP sky130_fd_sc_hd__buf_2
-XDOUT COMP ENB VSS VSS VDD VDD DOUT sky130_fd_sc_hd__and2_1
+XDOUT COMP READYD VSS VSS VDD VDD DOUT sky130_fd_sc_hd__and2_1
 
 XLOGIC VDD VSS CLKB ENB CALENB COMP TRIMD0 TRIMD1 TRIMD2 TRIMD3 TRIMD4 CALD READYD yelenv_logic
 

@@ -10,6 +10,10 @@ BIT_NS = 500.0
 # wide), lowered by the one-period carrier average to (1 + sinc(T/W))/2 of their peak.
 PULSE_MV = 120 * (1 + np.sinc(50 / 400)) / 2
 LOBE_MV = 30 * (1 + np.sinc(50 / 800)) / 2
+# The same record with a 100 mV pulse into the scored preamble's first bit
+SMALL_PREAMBLE_PULSE_MV = 100.0
+# One latency step of the search
+STEP_BITS = 1 / 500
 
 
 def figures_of(run, name):
@@ -21,11 +25,41 @@ def figures_of(run, name):
 def test_known_pattern_counts_zero(run):
     figures = figures_of(run, "decode_half")
     assert figures["bit_errors"] == 0
-    assert set(figures) == {"bit_errors", "latency_ns", "pulse_mv", "lobe_mv"}
+    assert figures["preamble_errors"] == 0
+    assert set(figures) == {"bit_errors", "preamble_errors", "eye_bits", "latency_ns", "pulse_mv", "lobe_mv"}
+
+
+def test_clean_eye_is_one_bit(run):
+    assert figures_of(run, "decode_half")["eye_bits"] == pytest.approx(1.0, abs=STEP_BITS)
+
+
+def test_early_flip_narrows_the_eye(run):
+    # DOUT leaves the run of seven ones 0.3 bit early: no error at the chosen latency,
+    # but only 0.7 bit of sampling range is clean.
+    figures = figures_of(run, "decode_early_flip")
+    assert figures["bit_errors"] == 0
+    assert figures["eye_bits"] == pytest.approx(0.7, abs=STEP_BITS)
+    assert figures["latency_ns"] == pytest.approx(0.35 * BIT_NS, abs=2.0)
+
+
+def test_missed_preamble_bit_is_counted(run):
+    figures = figures_of(run, "decode_preamble_miss")
+    assert figures["bit_errors"] == 0
+    assert figures["preamble_errors"] == 1
+    assert figures["eye_bits"] == 0
+
+
+def test_preamble_pulse_is_judged(run):
+    figures = figures_of(run, "decode_small_preamble")
+    assert figures["pulse_mv"] == pytest.approx(SMALL_PREAMBLE_PULSE_MV * (1 + np.sinc(50 / 400)) / 2,
+                                                rel=0.005)
 
 
 def test_inverted_pattern_counts_every_bit(run):
-    assert figures_of(run, "decode_inverted")["bit_errors"] == 32
+    figures = figures_of(run, "decode_inverted")
+    assert figures["bit_errors"] == 32
+    assert figures["preamble_errors"] == 2
+    assert figures["eye_bits"] == 0
 
 
 def test_slipped_pattern_counts_the_transitions(run):
@@ -54,10 +88,10 @@ def test_lobe_of_zero_when_no_reversal():
     params = {"bit_s": 500e-9, "t_first_s": 2e-6, "f_carrier_hz": 20e6}
     bits = [1, 1, 0, 0]
     vdiff = np.zeros_like(time)
-    for k, sign in ((0, -1.0), (2, 1.0)):
+    for k, sign in ((-2, -1.0), (-1, 1.0), (0, -1.0), (2, 1.0)):
         start = params["t_first_s"] + (k + 0.1) * params["bit_s"]
         vdiff += sign * 0.1 * np.where((time > start) & (time < start + 350e-9), 1.0, 0.0)
-    pulse, lobe = ber.edge_figures(time, vdiff, params, bits)
+    pulse, lobe = ber.edge_figures(time, vdiff, params, [1, 0], bits)
     assert pulse == pytest.approx(0.1, rel=0.01)
     assert lobe == 0.0
 
@@ -100,6 +134,11 @@ def test_folder_without_record_refused(run, tmp_path):
 def test_fractional_bit_count_refused():
     with pytest.raises(waves.RecordError, match="n_bits"):
         ber.bit_count({"n_bits": 31.5})
+
+
+def test_odd_preamble_refused():
+    with pytest.raises(waves.RecordError, match="n_preamble"):
+        ber.scored_preamble({"n_preamble": 47, "bit_s": 500e-9, "t_first_s": 30e-6})
 
 
 def test_plot(run, tmp_path):

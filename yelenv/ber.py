@@ -1,40 +1,60 @@
-"""Bit errors, latency and edge pulses of the decode bench."""
+"""Bit errors, eye, latency and edge pulses of the decode bench."""
 
 import numpy as np
 
 from yelenv import waves
-from yelenv.prbs import prbs7
+from yelenv.prbs import preamble, prbs7
 
 BENCH = "decode"
-PARAMETERS = ("bit_s", "t_first_s", "n_bits", "vdd", "f_carrier_hz")
+PARAMETERS = ("bit_s", "t_first_s", "n_bits", "n_preamble", "vdd", "f_carrier_hz")
 COLUMNS = ("dout", "vdiff")
 LATENCY_STEPS = 500
-LAST_PREAMBLE_BIT = 0
 
 
-def bit_count(params):
-    count = params["n_bits"]
-    if count < 1 or count != int(count):
-        raise waves.RecordError("n_bits = %g is not a positive whole number" % count)
+def bit_count(params, name="n_bits", least=1):
+    count = params[name]
+    if count < least or count != int(count):
+        raise waves.RecordError("%s = %g is not a whole number of at least %d" % (name, count, least))
     return int(count)
 
 
-def error_counts(time, dout, params, bits, latencies):
-    """Errors over the data bits for each latency, with DOUT sliced at vdd/2."""
+def scored_preamble(params):
+    """The later half of the preamble and the time at which it starts.
+
+    The first half is left to the loop's acquisition after the carrier starts.
+    """
+    count = bit_count(params, "n_preamble", least=2)
+    if count % 2:
+        raise waves.RecordError("n_preamble = %d is odd (the preamble ends with '0')" % count)
+    bits = preamble(count)[count // 2:]
+    return bits, params["t_first_s"] - len(bits) * params["bit_s"]
+
+
+def error_counts(time, dout, params, start, bits, latencies):
+    """Errors over bits sent from start, for each latency, with DOUT sliced at vdd/2."""
     bit = params["bit_s"]
-    centres = params["t_first_s"] + (np.arange(len(bits)) + 0.5) * bit
+    centres = start + (np.arange(len(bits)) + 0.5) * bit
     samples = np.interp(centres[None, :] + latencies[:, None], time, dout) > params["vdd"] / 2
     return np.count_nonzero(samples != np.array(bits, dtype=bool)[None, :], axis=1)
 
 
-def choose_latency(time, dout, params, bits):
-    """Latency in [0, one bit) at the middle of the widest run with the fewest errors.
+def runs_of_true(flags):
+    """(first, last) index of each run of True."""
+    padded = np.concatenate(([False], flags, [False])).astype(np.int8)
+    return list(zip(np.nonzero(np.diff(padded) == 1)[0], np.nonzero(np.diff(padded) == -1)[0] - 1))
 
-    Returns the latency and the error count there.
+
+def decode_figures(time, dout, params, data):
+    """Latency, data errors, scored preamble errors and eye width in bits.
+
+    The latency is searched in [0, one bit) on the data alone, at the middle of the
+    widest run with the fewest errors. The eye is the widest run of latencies with no
+    error in the scored preamble or the data.
     """
     bit = params["bit_s"]
     t_first = params["t_first_s"]
-    waves.require_span(time, t_first, t_first + (len(bits) + 1) * bit, "the data bits")
+    head, t_head = scored_preamble(params)
+    waves.require_span(time, t_head, t_first + (len(data) + 1) * bit, "the preamble and data bits")
 
     # Follow each run half a bit past both ends of the search range, then clip its
     # middle back into the range. An eye cut by the range is still sampled at its
@@ -42,56 +62,63 @@ def choose_latency(time, dout, params, bits):
     margin = LATENCY_STEPS // 2
     index = np.arange(-margin, LATENCY_STEPS + margin)
     latencies = index * (bit / LATENCY_STEPS)
-    errors = error_counts(time, dout, params, bits, latencies)
+    data_errors = error_counts(time, dout, params, t_first, data, latencies)
+    head_errors = error_counts(time, dout, params, t_head, head, latencies)
     in_range = (index >= 0) & (index < LATENCY_STEPS)
-    fewest = errors[in_range].min()
 
-    best = np.concatenate(([False], errors == fewest, [False])).astype(np.int8)
-    starts = np.nonzero(np.diff(best) == 1)[0]
-    stops = np.nonzero(np.diff(best) == -1)[0] - 1
-    reach = [(stop - start, start, stop) for start, stop in zip(starts, stops)
+    fewest = data_errors[in_range].min()
+    reach = [(stop - start, -start, start, stop) for start, stop in runs_of_true(data_errors == fewest)
              if in_range[start:stop + 1].any()]
-    _, start, stop = max(reach, key=lambda run: (run[0], -run[1]))
-
+    _, _, start, stop = max(reach)
     middle = np.clip(index[(start + stop) // 2], 0, LATENCY_STEPS - 1)
-    latency = middle * bit / LATENCY_STEPS
-    count = int(error_counts(time, dout, params, bits, np.array([latency]))[0])
-    return latency, count
+    latency = np.array([middle * bit / LATENCY_STEPS])
+
+    clean = runs_of_true((data_errors == 0) & (head_errors == 0))
+    eye = max((stop - start + 1 for start, stop in clean), default=0) / LATENCY_STEPS
+    return (float(latency[0]),
+            int(error_counts(time, dout, params, t_first, data, latency)[0]),
+            int(error_counts(time, dout, params, t_head, head, latency)[0]),
+            eye)
 
 
-def edge_figures(time, vdiff, params, bits):
-    """Smallest edge pulse and largest reversed lobe of the carrier-averaged vdiff (V)."""
+def edge_figures(time, vdiff, params, head, data):
+    """Smallest edge pulse and largest reversed lobe of the carrier-averaged vdiff (V).
+
+    Pulses are taken at every edge into a scored bit (preamble and data), lobes over
+    the runs of the data.
+    """
     bit = params["bit_s"]
     t_first = params["t_first_s"]
     centre, average = waves.carrier_average(time, vdiff, 1.0 / params["f_carrier_hz"])
+    bits = list(head) + list(data)
+    start_time = t_first - len(head) * bit
 
     # Edge pulses
-    # A '1' after a '0' swings vdiff negative, a '0' after a '1' positive.
-    previous = [LAST_PREAMBLE_BIT] + list(bits[:-1])
+    # A '1' after a '0' swings vdiff negative, a '0' after a '1' positive. The bit
+    # before the scored preamble is its complement, since the preamble alternates.
+    previous = [1 - head[0]] + bits[:-1]
     pulses = []
     for k, (before, now) in enumerate(zip(previous, bits)):
         if before == now:
             continue
-        start = t_first + k * bit
+        start = start_time + k * bit
         _, values = waves.window(centre, average, start, start + bit,
-                                 "the edge pulse into bit %d" % k)
+                                 "the edge pulse into bit %d" % (k - len(head)))
         sign = -1.0 if now else 1.0
         peak = float(np.max(sign * values))
         if peak <= 0:
             raise waves.RecordError("the edge into bit %d shows no %s pulse of vdiff"
-                                    % (k, "negative" if now else "positive"))
+                                    % (k - len(head), "negative" if now else "positive"))
         pulses.append(peak)
-    if not pulses:
-        raise waves.RecordError("the data bits hold no edge")
 
-    # Reversed lobes within runs
+    # Reversed lobes within runs of the data
     lobes = []
     first = 0
-    for k in range(1, len(bits) + 1):
-        if k < len(bits) and bits[k] == bits[first]:
+    for k in range(1, len(data) + 1):
+        if k < len(data) and data[k] == data[first]:
             continue
         if k - first >= 2:
-            sign = 1.0 if bits[first] else -1.0
+            sign = 1.0 if data[first] else -1.0
             _, values = waves.window(centre, average, t_first + (first + 1) * bit,
                                      t_first + k * bit, "the run from bit %d" % first)
             lobes.append(max(0.0, float(np.max(sign * values))))
@@ -109,12 +136,15 @@ def measure(arguments):
     for name in ("bit_s", "vdd", "f_carrier_hz"):
         if params[name] <= 0:
             raise waves.RecordError("%s = %g must be positive" % (name, params[name]))
-    bits = prbs7(bit_count(params))
+    data = prbs7(bit_count(params))
+    head, _ = scored_preamble(params)
 
-    latency, errors = choose_latency(record["time"], record["dout"], params, bits)
-    pulse, lobe = edge_figures(record["time"], record["vdiff"], params, bits)
+    latency, errors, head_errors, eye = decode_figures(record["time"], record["dout"], params, data)
+    pulse, lobe = edge_figures(record["time"], record["vdiff"], params, head, data)
     return [
         ("bit_errors", errors),
+        ("preamble_errors", head_errors),
+        ("eye_bits", eye),
         ("latency_ns", latency * 1e9),
         ("pulse_mv", pulse * 1e3),
         ("lobe_mv", lobe * 1e3),

@@ -63,6 +63,17 @@ RINGING_RUN = 19
 EDGE_PULSES_MV = [120, 150, 170, 140, 155, 165, 135, 175, 160, 145, 150]
 LOBES_MV = [18, 24, 30, 21, 27, 15]
 
+# A preamble of four alternating bits, of which the later two are scored
+PREAMBLE = [1, 0, 1, 0]
+SCORED_PREAMBLE = 2
+PREAMBLE_PULSES_MV = [140, 150]
+SMALL_PREAMBLE_PULSES_MV = [100, 150]
+# DOUT that keeps the scored preamble's '1' low, one error there
+MISSED_PREAMBLE = [1, 0, 0, 0]
+# DOUT that leaves the run of seven ones 0.3 bit early, so the eye is 0.7 bit
+EARLY_BIT = 7
+EARLY_BITS = 0.3
+
 
 def runs_of(bits):
     runs, first = [], 0
@@ -73,11 +84,13 @@ def runs_of(bits):
     return runs
 
 
-def decode_vdiff(time, ripple, skip_edge=None):
+def decode_vdiff(time, ripple, skip_edge=None, preamble_pulses_mv=PREAMBLE_PULSES_MV):
     vdiff = np.zeros_like(time)
 
-    # Pulses at the last preamble edge and the data edges
-    vdiff += 0.150 * sine_squared(time, T_FIRST - BIT + 0.05 * BIT, PULSE_WIDTH)
+    # Pulses at the edges into the scored preamble bits and the data edges
+    for k, pulse in zip(range(-SCORED_PREAMBLE, 0), preamble_pulses_mv):
+        sign = -1.0 if PREAMBLE[k] else 1.0
+        vdiff += sign * pulse * 1e-3 * sine_squared(time, T_FIRST + (k + 0.05) * BIT, PULSE_WIDTH)
     previous = [0] + DATA[:-1]
     edges = [k for k in range(len(DATA)) if DATA[k] != previous[k]]
     assert len(edges) == len(EDGE_PULSES_MV)
@@ -107,9 +120,10 @@ def decode_vdiff(time, ripple, skip_edge=None):
     return vdiff
 
 
-def decode_dout(time, delay_bits, inverted=False, data=DATA):
-    # Preamble bits -2 and -1 ('1', '0'), the data, then the last bit held.
-    bits = [1, 0] + list(data)
+def decode_dout(time, delay_bits, inverted=False, data=DATA, early=None, preamble=PREAMBLE):
+    # The preamble, the data, then the last bit held. early = (bit, fraction) moves the
+    # edge into that bit earlier by a fraction of a bit.
+    bits = list(preamble) + list(data)
     if inverted:
         bits = [1 - bit for bit in bits]
     edges, levels = [], [bits[0]]
@@ -117,47 +131,50 @@ def decode_dout(time, delay_bits, inverted=False, data=DATA):
         if bits[index] != bits[index - 1]:
             # Edge ends 0.1 ns before the delayed boundary, so a sample exactly on
             # the boundary already sees the new bit.
-            stop = T_FIRST + (index - 2 + delay_bits) * BIT - 0.1e-9
+            shift = early[1] if early and early[0] == index - len(preamble) else 0.0
+            stop = T_FIRST + (index - len(preamble) + delay_bits - shift) * BIT - 0.1e-9
             edges.append((stop - 0.5e-9, stop))
             levels.append(bits[index])
     return VDD * ramps(time, edges, levels), [point for edge in edges for point in edge]
 
 
 def decode_env(time, amp=0.2, h=0.2):
-    bits = [1, 0] + DATA
+    bits = PREAMBLE + DATA
     levels = [amp if bit else amp * (1 - h) for bit in bits]
     edges, values = [], [levels[0]]
     for index in range(1, len(bits)):
         if bits[index] != bits[index - 1]:
-            start = T_FIRST + (index - 2) * BIT
+            start = T_FIRST + (index - len(PREAMBLE)) * BIT
             edges.append((start, start + BIT / 10))
             values.append(levels[index])
     return ramps(time, edges, values)
 
 
 def decode_case(folder, name, delay_bits, ripple=False, inverted=False, skip_edge=None,
-                stop_bits=34, seed=1):
+                stop_bits=34, seed=1, early=None, preamble=PREAMBLE,
+                preamble_pulses_mv=PREAMBLE_PULSES_MV):
     rng = np.random.default_rng(seed)
-    start = T_FIRST - 2 * BIT
+    start = T_FIRST - len(PREAMBLE) * BIT
     stop = T_FIRST + stop_bits * BIT
     step = (1.0 / F_CARRIER) / 4 if ripple else BIT / 20
     grid = start + step * np.arange(int(round((stop - start) / step)) + 1)
     extra = rng.uniform(start, stop, 100)
-    _, dout_points = decode_dout(grid, delay_bits, inverted)
+    _, dout_points = decode_dout(grid, delay_bits, inverted, early=early, preamble=preamble)
     time = np.unique(np.concatenate((grid, extra, dout_points)))
     time = time[time <= stop]
 
-    dout, _ = decode_dout(time, delay_bits, inverted)
+    dout, _ = decode_dout(time, delay_bits, inverted, early=early, preamble=preamble)
     write_record(folder, name + ".dat", {
         "time": time,
         "dout": dout,
-        "vdiff": decode_vdiff(time, ripple, skip_edge),
+        "vdiff": decode_vdiff(time, ripple, skip_edge, preamble_pulses_mv),
         "env": decode_env(time),
     })
     write_params(folder, name + ".params", {
         "bit_s": BIT,
         "t_first_s": T_FIRST,
         "n_bits": len(DATA),
+        "n_preamble": len(PREAMBLE),
         "vdd": VDD,
         "f_carrier_hz": F_CARRIER,
         "amp": 0.2,
@@ -172,6 +189,9 @@ def decode_cases(folder):
     decode_case(folder, "decode_slipped", 1.5)
     decode_case(folder, "decode_no_pulse", 0.3, skip_edge=13)
     decode_case(folder, "decode_truncated", 0.3, stop_bits=32.5)
+    decode_case(folder, "decode_early_flip", 0.5, early=(EARLY_BIT, EARLY_BITS))
+    decode_case(folder, "decode_preamble_miss", 0.5, preamble=MISSED_PREAMBLE)
+    decode_case(folder, "decode_small_preamble", 0.5, ripple=True, preamble_pulses_mv=SMALL_PREAMBLE_PULSES_MV)
 
     # Damaged copies of a good record
     good = (folder / "decode_late.dat").read_text().splitlines()

@@ -100,10 +100,12 @@ def icarus_reset_test(folder):
     )
     result = run(["vvp", "-n", image], folder, "iverilog_run.log")
     figures = parse(
-        result, ("reset_checks", "reset_unknowns"), ICARUS_CHATTER, "Icarus reset test"
+        result, ("powerup_stuck", "reset_checks", "reset_unknowns"), ICARUS_CHATTER, "Icarus reset test"
     )
     if figures["reset_checks"] == 0:
         raise BenchError("Icarus reset test made no checks")
+    if figures["powerup_stuck"] != 0:
+        raise BenchError("woken in DONE with en high, the logic kept cal high (see iverilog_run.log)")
     return figures["reset_unknowns"]
 
 

@@ -1,4 +1,5 @@
-// Reset test of yelenv_cal: no output may be unknown once en has been low
+// Reset test of yelenv_cal: no output may be unknown once en has been low, and a
+// part that wakes with en high must not stay in calibration
 
 `timescale 1ns / 1ps
 
@@ -57,8 +58,36 @@ module yelenv_cal_reset_tb;
         end
     endtask
 
+    // Supply up with en already high: the flops never clear, and silicon can wake in
+    // any state. The worst one is DONE with cal high and ready low, which must not hold.
+    int powerup_stuck = 0;
+
+    task automatic wake_in_done();
+        force dut.enable_sync = 2'b11;
+        force dut.state = dut.DONE;
+        force dut.cal = 1'b1;
+        force dut.ready = 1'b0;
+        force dut.trim = 5'b00000;
+        #1;
+        release dut.enable_sync;
+        release dut.state;
+        release dut.cal;
+        release dut.ready;
+        release dut.trim;
+    endtask
+
     initial begin
         $timeformat(-9, 0, " ns", 0);
+
+        en = 1'b1;
+        cal_en = 1'b1;
+        comp = 1'b0;
+        wake_in_done();
+        repeat (2) @(negedge clk);
+        if (cal !== 1'b0 || ready !== 1'b1) begin
+            powerup_stuck++;
+            $display("FAIL woke in DONE with en high: cal %b ready %b", cal, ready);
+        end
 
         // Every input unknown, one clock edge before en is driven
         en = 1'bx;
@@ -94,6 +123,7 @@ module yelenv_cal_reset_tb;
         check_edges("mid-scale with comp unknown", RUN_EDGES);
 
         if (reset_checks == 0) reset_unknowns++;
+        $display("powerup_stuck = %0d", powerup_stuck);
         $display("reset_checks = %0d", reset_checks);
         $display("reset_unknowns = %0d", reset_unknowns);
         $finish;
