@@ -30,7 +30,7 @@ check: test signoff
 decode-tt: all
 	signoff sim signoff/yelenv.toml decode --corner tt
 	$(PYTHON) -m yelenv.plot_decode build/signoff/yelenv.sim.decode/spec/decode/tt doc/decode_tt.png \
-		--title "decode bench, schematic, tt 1.8 V 27 C"
+		--title "decode bench, extracted core, tt 1.8 V 27 C"
 
 # Refresh the copy of the locked limits (run by hand, never in CI)
 lock:

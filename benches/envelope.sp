@@ -3,8 +3,8 @@
 .param vdd=1.8
 .param h=0.1 fmod=1e6 fcarrier=915e6 tmax=97p
 .param amp1=0.05 amp2=0.2 amp3=0.5
-.param t2=16u t3=32u tend=48.5u
-.param from1=12u to1=16u from2=28u to2=32u from3=44u to3=48u
+.param t2=20u t3=40u tend=60.5u
+.param from1=16u to1=20u from2=36u to2=40u from3=56u to3=60u
 .csparam vdd_value = {vdd}
 .csparam h_value = {h}
 .csparam fmod_value = {fmod}

@@ -260,8 +260,10 @@ error amplifier's start-up boost brings VB to the level's settled state, and
 then runs in reception before its 4 us window. With 8 us of each on the
 schematic the drift at tt, ss_cold and ff_hot was 0.18 to 0.25 mV. On the
 extracted core a run of that length (60.5 us at the 97 ps step cap) passed the
-bench's 20 minutes with eight runs on the machine, so each level now has 6 us
-with CAL high and 6 us in reception, 48.5 us in all.
+bench's 20 minutes with eight runs on the machine. A shorter run with 6 us
+of each did not settle on the extracted core (drift 0.52 to 0.84 mV at the
+500 mV level), so each level now has 6 us with CAL high and 10 us in
+reception, 60.5 us in all, and the bench has 90 minutes.
 
 Logic that wakes with EN high
 -----------------------------
@@ -324,3 +326,20 @@ sweep: the window read 80 to 90 mV against 64 mV in the comparator bench, and
 positive raw offsets of 1.5 to 4 mV were left by the search, whose own
 decisions are static. The test current is now 175 nA, which restores the
 70 mV sweep.
+
+Extracted wire loads against the estimates
+------------------------------------------
+
+The schematic carried estimated wire loads until the core was drawn. The
+extracted core has more on the comparator's nodes: VO 88 fF against 30 fF
+(12.5 fF of it to VAV), NL and NR 48 fF each against 10 fF (8 fF between
+them) and NB 108 fF against 20 fF. The comparator is slower for it: the
+decode bench's latency at tt went from 145 ns on the schematic to 256 ns on
+the extracted core, the eye from 0.96 to 0.94 bit, and the smallest pulse at
+200 mV stayed near 100 mV. With the short 91.5 MHz deck on the extracted core
+at tt and 500 mV the lobe in a run grew from 10.3 mV (schematic) to 23.5 mV,
+0.73 of the half window and over the aim of a half, with every bit still
+right. We have not found what couples the larger lobe in. The extracted
+netlist also holds 315 devices against about 175 in the schematic, because
+every finger and dummy is a device of its own, and a decode run takes about
+twice as long.

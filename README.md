@@ -19,29 +19,39 @@ The detector is a common-source NMOS pair whose drains are tied, so the carrier'
 
 ## Results
 
-Every figure below is from `signoff run signoff/yelenv.toml` on 2026-12-23, simulated on the schematic (yelenv_core is not drawn yet), at the corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high passives) and ff_hot (ff, 1.98 V, 70 C, low passives). The same figures are in that run's spec/values.csv.
+Every figure below is from `signoff run` in the clean-clone CI run of commit 792fb60 (2026-12-23), with yelenv_core simulated as extracted from its layout (capacitance only) and yelenv_bias and the kit cells from their netlists, at the corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high passives) and ff_hot (ff, 1.98 V, 70 C, low passives). That run's spec/values.csv labels these figures "schematic", because yelenv_bias and the kit cells are not drawn. The envelope rows were not measured in that run: the envelope bench refused its record because VB still drifted in the 500 mV window, and the bench was then lengthened (design notes, Envelope bench and the slower loop) without a second CI run.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
 | decode_tt, decode: bit errors, 32-bit PRBS7, 2 Mb/s, h = 20 %, 200 mV | 0 | 0 | 0 | 0 | met |
-| supply_current (carrier on, IREF included) | at most 7 uA | 3.30 uA | (2.91) | (3.87) | met at tt, where the row applies |
-| gain: conversion gain, h = 10 %, 200 mV, 1 MHz | at least -6 dB | 16.96 dB | 18.59 dB | 15.04 dB | met |
-| iav_hold: IAV at 50 and 500 mV against 200 mV | at most 15 % | 2.29 % | 2.51 % | 2.26 % | met |
-| loop_phase_margin, worse of reception and CAL | at least 55 deg | 89.9 deg | 89.8 deg | 91.7 deg | met |
-| loop_dc_gain | at least 36 dB | 42.1 dB | 42.3 dB | 41.3 dB | met |
-| ready_time: EN to READY and VB settled | at most 80 us | 44.3 us | 44.0 us | 44.5 us | met |
-| offset: after calibration, nominal | at most 2 mV | 0.97 mV | 0.80 mV | 1.11 mV | met |
-| offset_mismatch: after calibration, 20 samples at tt | at most 2 mV | worst 4.12 mV, 2 of 20 over | | | unmet, open |
-| offset_untrimmed: sigma before trim, 20 samples | reported | 1.91 mV | | | reported |
-| logic_bench, logic_reset: failures, unknowns after reset | 0 | 0, 0 | | | met |
+| supply_current (carrier on, IREF included) | at most 7 uA | 3.65 uA | | | met at tt, where the row applies |
+| gain, iav_hold (envelope bench) | at least -6 dB, at most 15 % | | | | not measured on the extracted core (see above); on the schematic 20.0 dB and 2.9 % at tt, 21.6 dB and 3.6 % at ss_cold, 18.2 dB and 2.8 % at ff_hot |
+| loop_phase_margin, worse of reception and CAL | at least 55 deg | 80.1 deg | 80.7 deg | 81.1 deg | met |
+| loop_dc_gain | at least 36 dB | 42.1 dB | 42.3 dB | 41.4 dB | met |
+| ready_time: EN to READY and VB settled | at most 80 us | 45.3 us | 43.5 us | 46.6 us | met |
+| offset: after calibration, nominal | at most 2 mV | 1.40 mV | 1.20 mV | 1.74 mV | met |
+| offset_mismatch: after calibration, 20 samples at tt | at most 2 mV | worst 3.75 mV, 4 of 20 over | | | unmet, open |
+| offset_untrimmed: sigma before trim, 20 samples | reported | 3.17 mV | | | reported |
+| logic_bench, logic_reset | 0 | 0, 0 | | | met |
 | model_gain, model_iav_hold | 1.5 dB, 15 % | | | | not built, open |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | | | | not built, open |
-| decode_h10 (stretch): h = 10 % | 0 | 20 | 0 | 13 | stretch, missed at tt and ff_hot |
-| decode_4mbps (stretch): 4 Mb/s, h = 25 % | 0 | 0 | 0 | 5 | stretch, missed at ff_hot |
+| decode_h10 (stretch): h = 10 % | 0 | 9 | 0 | 13 | stretch, missed at tt and ff_hot |
+| decode_4mbps (stretch): 4 Mb/s, h = 25 % | 0 | 0 | 0 | 0 | stretch, met |
 
-Figures in parentheses are outside a row's corners. The supply current counts everything on VDD, IREF and the kit buffers included, but the calibration logic itself runs through d_cosim and draws nothing in simulation. At tt the decode bench also gives the smallest edge pulse of VO - VAV (68.3 mV), its largest reversed lobe inside a run (6.4 mV) and a latency of 163 ns. The comparator's own bench gives a window of 63.9 mV, a delay of 171 ns for an input 20 mV beyond the window, an LSB of 1.36 mV and 1.44 uA with the DAC (tt, `signoff sim signoff/yelenv.toml comparator --corner tt`).
+Rows of the project's own, from the same run:
 
-The plot is the decode run at tt of the same sign-off run (schematic), and `make decode-tt` draws it again: the carrier envelope with the preamble and the data, VO - VAV averaged over a carrier period, and DOUT against the bits sent.
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| decode_preamble: errors over the later half of the preamble | 0 | 0 | 0 | 0 |
+| decode_eye: error-free sampling range | at least 0.5 bit | 0.94 | 0.82 | 0.93 |
+| decode_500mv: 500 mV, h = 20 % | 0 | 0 | | |
+| decode_deep, decode_deep_500mv: h = 90 % at 200 and 500 mV | 0 | 0, 0 | | |
+| decode_supply: VDD behind 20 ohm, 10 mV step, 3 mV ripple | 0 | 0 | | |
+| core_iav (signoff/core.toml, extracted core alone) | 1.275 to 1.725 uA | 1.55 uA | 1.50 uA | 1.59 uA |
+
+signoff/core.toml passed whole in that run: zero errors in KLayout's deck and in Magic, an LVS match, the core_iav row, and its planted layout fault caught by LVS. In signoff/yelenv.toml both planted faults were caught. At tt the decode bench also gives the smallest edge pulse of VO - VAV (104.7 mV against a half window of 32 mV), its largest lobe inside a run (4.2 mV) and a latency of 256 ns.
+
+The plot is that decode run at tt: the carrier envelope with the preamble and the data, VO - VAV averaged over a carrier period, and DOUT against the bits sent. `make decode-tt` draws it again.
 
 ![decode at tt](doc/decode_tt.png)
 
@@ -104,6 +114,4 @@ benches/decode_source.inc is generated by `python3 -m yelenv.prbs --preamble 32 
 
 ## Simulation cost
 
-The benches with the carrier are the cost. The decode bench simulates 87 us of the whole top (about 205 transistors, the logic through d_cosim), 43 us of it with the carrier. The step is capped at 190 ps while the carrier is off, and during the carrier the truncation error control holds it near 100 ps, so a run takes about 670,000 steps. In CI, with eight runs side by side, that was 20 minutes of one core, about 1.8 ms a step. The envelope bench simulates 60.5 us of core and bias at a 97 ps cap, about 0.38 ms a step, in 5 to 6 minutes. How the steps were chosen, with the comparison of step sizes, is in the design notes (Carrier time step).
-
-The sign-off run that made the figures above took 2254 s (37.6 minutes) of wall time on 8 cores, faults included. The whole of CI (`bash .ci/run` in a fresh clone with an empty HOME, from install to the list of open items) took 2145 s on the same 8 cores and gave the same figures. That is over the 30 minutes aimed at, and most of it is the nine decode runs, six of them for the stretch rows.
+The benches with the carrier are the cost. The decode bench has no step cap: with the carrier off the step grows to the clock's edges, and with it on it stays near 100 ps. On the extracted core (315 devices, every finger and dummy its own) a decode run at 200 mV took 34 to 36 minutes with eight runs side by side on 8 cores, and one at 500 mV took over 40 minutes. The clean-clone CI run quoted above (`bash .ci/run` with an empty HOME, from install to the list of open items) took 4237 s (71 minutes) on 8 cores, over the 30 minutes aimed at: thirteen decode runs, six of them for the stretch rows and four for the review's cases, make most of it.
