@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all check test signoff decode-tt lock sources
 
-all: cosim tables gds
+all: cosim tables gds extracted
 
 include mk/logic.mk
 include mk/tables.mk
@@ -26,10 +26,11 @@ signoff: all
 
 check: test signoff
 
-# Main job: the whole circuit decoding at typical, with its plot
+# Main job: the whole circuit decoding at typical, with its plot. Its configuration holds the
+# decode bench alone, so only the one run at tt is made.
 decode-tt: all
-	signoff sim signoff/yelenv.toml decode --corner tt
-	$(PYTHON) -m yelenv.plot_decode build/signoff/yelenv.sim.decode/spec/decode/tt doc/decode_tt.png \
+	signoff sim signoff/main_job/decode_tt.toml decode --corner tt
+	$(PYTHON) -m yelenv.plot_decode build/signoff/decode_tt.sim.decode/spec/decode/tt doc/decode_tt.png \
 		--title "decode bench, extracted core, tt 1.8 V 27 C"
 
 # Refresh the copy of the locked limits (run by hand, never in CI)

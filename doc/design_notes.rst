@@ -343,3 +343,51 @@ right. We have not found what couples the larger lobe in. The extracted
 netlist also holds 315 devices against about 175 in the schematic, because
 every finger and dummy is a device of its own, and a decode run takes about
 twice as long.
+
+A merged netlist for the extracted core
+---------------------------------------
+
+Magic's flat netlist of the core held 299 transistors, 58 of them dummies with
+every terminal on one rail, and every finger a device of its own: 1971 circuit
+equations in the decode deck, since the kit's transistor model gives each
+device internal body nodes. A run of the decode deck with 4 us of carrier took
+331 s. yelenv.reduce_extracted writes the same netlist with the dummies
+dropped and the parallel fingers merged into one instance of m fingers, which
+is how LVS counts them, and keeps every capacitor and resistor. signoff matches
+that netlist to the schematic again before it simulates it. The merged netlist
+had 140 instances and 1176 equations, and the same short deck took 155 s next
+to it. The decode bench at tt on it gave the figures of the CI run on Magic's
+netlist: no bit error, an eye of 0.94 bit, a latency of 256 ns, a pulse of
+104.6 mV against 104.7 mV, a lobe of 4.17 mV against 4.2 mV and 3.651 uA.
+
+Sixty-two of the 140 instances were the trim DAC's unit current sources. Each
+unit is a stack of two W = 1.65, L = 2 devices, and each stack had a middle
+node of its own, so the units of a bit were not parallel devices. A single
+L = 4 device a unit was tried first. It raised the offset after trim at every
+corner (1.65, 1.51 and 1.96 mV at tt, ss_cold and ff_hot, against 1.40, 1.20
+and 1.74 mV), because the stack's upper device holds the unit's current
+against the swing of NL and NR, which differs between CAL and reception. The
+stacks were kept, and the units of a bit now share their middle node, in the
+schematic and in the layout (a track a bit in the array's channels): equal
+stacks in parallel hold their middle nodes at one voltage anyway. The merged
+netlist has 88 instances and 890 equations, the short deck takes 102 s, or
+92 s with the KLU solver, which the configuration now selects. The offset
+after trim on it is 1.40, 1.22 and 1.66 mV.
+
+Envelope drift check read the ripple
+------------------------------------
+
+On the extracted core at tt the envelope bench refused its record: VB moved by
+0.675 mV across the 500 mV window, over the check's 0.5 mV. Nearly all of it
+was VB's answer to each modulation period, 0.58 mV peak to peak in every
+period (0.20 mV at 200 mV and 0.06 mV at 50 mV), which is the loop's steady
+response, not a loop still settling. The means over the window's four periods
+were 0.37672, 0.37676, 0.37679 and 0.37682 V. The check took the peak to peak
+of the carrier-averaged VB, so it read that ripple as drift. It now takes the
+mean of VB over each whole modulation period in the window, and scales the
+spread of those means from the n - 1 periods that they span to the window's
+n. The limit stays 0.5 mV. The same record then gave 0.13 mV in the 500 mV
+window and 0.20 mV at most (the 50 mV window), a gain of 19.8 dB and an IAV
+deviation of 2.8 %. A synthetic record with 0.8 mV of
+ripple at the modulation rate over a known drift is among the post script's
+tests.

@@ -790,8 +790,13 @@ def comparator_rows():
     dummy = (unit, "TIE", ["VSS", "VSS", "VSS"])
     nets = dac_map()
     full = [dummy] * (ARRAY_COLUMNS + 2)
-    array = [[dummy] + [(unit, "NB", [nets[r, c], None, "VSS"]) for c in range(ARRAY_COLUMNS)] + [dummy]
-             for r in range(ARRAY_ROWS)]
+    # The units of a bit of two or more share their middle node: equal stacks in parallel hold
+    # their middle nodes at one voltage, and LVS and the simulation then see one device a bit.
+    def middle_net(net):
+        return None if net in ("C0", "CC") else "K" + net[1:]
+
+    array = [[dummy] + [(unit, "NB", [nets[r, c], middle_net(nets[r, c]), "VSS"]) for c in range(ARRAY_COLUMNS)]
+             + [dummy] for r in range(ARRAY_ROWS)]
     sequence = ["VSS", Row(full, gates_up=True)]
     for r, core in enumerate(array):
         gates_up = r % 2 == 1

@@ -47,6 +47,11 @@ def test_drift_largest_window(run):
     assert figures_of(run, "envelope_high_worse")["vb_drift_mv"] == pytest.approx(0.4, rel=0.01)
 
 
+def test_ripple_at_the_modulation_rate_is_not_drift(run):
+    # 0.8 mV of ripple in every period, over the drift of envelope_low_worse
+    assert figures_of(run, "envelope_rippled")["vb_drift_mv"] == pytest.approx(0.3, rel=0.01)
+
+
 def test_drifting_record_refused(run):
     assert_refused(run("envelope", *case_files("envelope_drifting")), "500 mV", "drifts")
 

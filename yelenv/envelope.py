@@ -38,12 +38,11 @@ def measure_level(record, averages, params, level, nominal):
     start = params["from_%d_s" % level]
     stop = params["to_%d_s" % level]
     name = "the %d mV window" % nominal
-    if stop - start < 1.0 / params["f_mod_hz"]:
-        raise waves.RecordError("%s (%g s to %g s) is shorter than one modulation period"
+    if stop - start < 2.0 / params["f_mod_hz"]:
+        raise waves.RecordError("%s (%g s to %g s) is shorter than two modulation periods"
                                 % (name, start, stop))
 
     _, vo = waves.window(*averages["vo"], start, stop, name)
-    _, vb = waves.window(*averages["vb"], start, stop, name)
     time, iav = waves.window(record["time"], record["iav"], start, stop, name)
 
     swing = float(np.max(vo) - np.min(vo))
@@ -53,8 +52,25 @@ def measure_level(record, averages, params, level, nominal):
     return {
         "gain_db": 20 * math.log10(swing / depth),
         "iav": waves.time_mean(time, iav),
-        "drift": float(np.max(vb) - np.min(vb)),
+        "drift": drift(averages["vb"], start, stop, 1.0 / params["f_mod_hz"], name),
     }
+
+
+def drift(averages, start, stop, period, name):
+    """How far VB moves across a window, its ripple at the modulation rate left out.
+
+    VB answers each modulation period with the same ripple once the loop has settled, so the
+    mean over each whole period is the loop's own movement. The spread of those means covers
+    n - 1 periods of an n-period window and is scaled to the whole window.
+    """
+    count = int(math.floor((stop - start) / period + 1e-9))
+    if count < 2:
+        raise waves.RecordError("%s holds fewer than two modulation periods" % name)
+    means = []
+    for index in range(count):
+        time, values = waves.window(*averages, start + index * period, start + (index + 1) * period, name)
+        means.append(waves.time_mean(time, values))
+    return (max(means) - min(means)) * count / (count - 1)
 
 
 def measure(arguments):

@@ -233,7 +233,7 @@ def modulation(time, period=1e-6):
     return 2.0 * (rising - falling) - 1.0
 
 
-def envelope_case(folder, name, iav_ua, drift_mv, order=(1, 2, 3)):
+def envelope_case(folder, name, iav_ua, drift_mv, order=(1, 2, 3), ripple_mv=0.0):
     period = 1.0 / ENV_CARRIER
     grid = period / 4 * np.arange(int(round(16e-6 / (period / 4))) + 1)
 
@@ -254,6 +254,8 @@ def envelope_case(folder, name, iav_ua, drift_mv, order=(1, 2, 3)):
     knots = [0.0, 0.5e-6, 5.5e-6, 10.5e-6, 15.5e-6, 16e-6]
     rises = [0.0, 0.0] + [drift * 1e-3 * 5 / 4 for drift in drift_mv] + [0.0]
     vb = 0.55 + np.interp(time, knots, np.cumsum(rises)) + 2e-3 * triangle(time, period)
+    # ripple that follows the modulation, as the loop answers each period alike
+    vb = vb + ripple_mv * 1e-3 / 2 * modulation(time)
 
     write_record(folder, name + ".dat", {"time": time, "vo": vo, "iav": iav, "vb": vb})
     params = {"f_carrier_hz": ENV_CARRIER, "f_mod_hz": 1e6, "h": 0.1}
@@ -269,6 +271,7 @@ def envelope_cases(folder):
     envelope_case(folder, "envelope_high_worse", (1.45, 1.50, 1.62), (0.2, 0.1, 0.4))
     envelope_case(folder, "envelope_reordered", (1.40, 1.50, 1.55), (0.1, 0.3, 0.2), order=(3, 1, 2))
     envelope_case(folder, "envelope_drifting", (1.40, 1.50, 1.55), (0.1, 0.3, 0.8))
+    envelope_case(folder, "envelope_rippled", (1.40, 1.50, 1.55), (0.1, 0.3, 0.2), ripple_mv=0.8)
 
     good = (folder / "envelope_low_worse.dat").read_text().splitlines()
     garbled = list(good)

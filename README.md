@@ -91,7 +91,7 @@ bash .ci/run
 
 ## Layout
 
-yelenv_core is drawn by one gdstk script, layout/yelenv_core.py, as a block of 91.8 by 129.9 um (11,926 um2). The comparator and its trim DAC sit at the bottom left, with the DAC's 32 units in a 4 by 8 array inside a ring of dummies. A channel of metal-1 tracks above them joins the parts and carries the ports to the left edge. The detector, the error amplifier and the reference sit above the channel: M1 and M2 in common centroid (ABBA), the ten M3 units in one row with the reference diode in the middle, and the error amplifier's pair interdigitated as ABBAABBA units. CC lies over the channel and the detector, and the CM column with RM under it is on the right. signoff/core.toml holds the drawn core to zero errors in KLayout's deck and in Magic, an LVS match with spice/yelenv_core.spice, and one row on the extracted core alone. In signoff/yelenv.toml every bench simulates the extracted core (capacitance only).
+yelenv_core is drawn by one gdstk script, layout/yelenv_core.py, as a block of 91.8 by 136.5 um (12,532 um2). The comparator and its trim DAC sit at the bottom left, with the DAC's 32 units in a 4 by 8 array inside a ring of dummies; each unit is a stack of two devices, and the units of a bit share their middle node through a track of their own. A channel of metal-1 tracks above them joins the parts and carries the ports to the left edge. The detector, the error amplifier and the reference sit above the channel: M1 and M2 in common centroid (ABBA), the ten M3 units in one row with the reference diode in the middle, and the error amplifier's pair interdigitated as ABBAABBA units. CC lies over the channel and the detector, and the CM column with RM under it is on the right. signoff/core.toml holds the drawn core to zero errors in KLayout's deck and in Magic, an LVS match with spice/yelenv_core.spice, and one row on the extracted core alone. In signoff/yelenv.toml every bench simulates the extracted core (capacitance only), with its parallel fingers merged and its shorted dummies dropped: `make extracted` runs `signoff extract` and then yelenv.reduce_extracted, which writes build/extracted/yelenv_core.reduced.spice, and signoff matches that netlist to the schematic again before it simulates it (design notes, A merged netlist for the extracted core).
 
 ![yelenv_core layout](doc/yelenv_core_layout.png)
 
