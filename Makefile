@@ -29,8 +29,8 @@ check: test signoff
 # Main job: the whole circuit decoding at typical, with its plot. Its configuration holds the
 # decode bench alone, so only the one run at tt is made.
 decode-tt: all
-	signoff sim signoff/main_job/decode_tt.toml decode --corner tt
-	$(PYTHON) -m yelenv.plot_decode build/signoff/decode_tt.sim.decode/spec/decode/tt doc/decode_tt.png \
+	signoff sim signoff/main_job/decode.toml decode --corner tt
+	$(PYTHON) -m yelenv.plot_decode build/signoff/decode_main.sim.decode/spec/decode/tt doc/decode_tt.png \
 		--title "decode bench, extracted core, tt 1.8 V 27 C"
 
 # Refresh the copy of the locked limits (run by hand, never in CI)

@@ -175,9 +175,18 @@ Three slips were tried before one was kept.
   and only the sign of the raw offset changed. The decode bench would catch
   it, but it is a carrier run.
 
-The kept fault leaves the error amplifier's mirror load at the minimum length,
-which takes the loop's DC gain to 24.2 to 28.1 dB against the limit of 36 dB
-at the three corners.
+The kept fault draws the error amplifier's mirror load at L = 0.18 instead of
+4, near the minimum length, which takes the loop's DC gain to 24.0 to 29.1 dB
+against the limit of 36 dB at the three corners.
+
+It first drew the load at L = 0.15. At that length the layout script joins the
+load's gate net DA to VSS, so the faulty layout never matched its faulty
+schematic. That went unseen while the sign-off simulated Magic's netlist
+without a match; once the simulated netlist was the merged one, which signoff
+matches to the schematic first, the fault's build stopped at LVS. At L = 0.18
+the faulty layout matches, and L = 0.5 would leave 38.4 dB, which no row
+catches. A minimum-length device in that row of the layout is left as drawn
+wrong; no device of the core is drawn there at that length.
 
 Decode margin too thin for layout
 ---------------------------------
@@ -373,6 +382,21 @@ stacks in parallel hold their middle nodes at one voltage anyway. The merged
 netlist has 88 instances and 890 equations, the short deck takes 102 s, or
 92 s with the KLU solver, which the configuration now selects. The offset
 after trim on it is 1.40, 1.22 and 1.66 mV.
+
+A merged device took the mismatch of one finger
+-----------------------------------------------
+
+The first merged netlist gave each merged device m = N alone. The offset
+bench's 20 mismatch samples at tt then gave a raw offset sigma of 4.30 mV and
+a hysteresis sigma of 7.12 mV, where the CI run of Magic's netlist had given a
+raw offset sigma of 3.17 mV. The kit's transistor is a subcircuit whose
+threshold mismatch is drawn once an instance and divided by sqrt(l w mult);
+m multiplies the device but does not reach mult, so a merged device of N
+fingers carried the mismatch of a single finger, sqrt(N) too much. The script
+now writes mult = N beside m = N, which gives a merged device the mismatch of
+the mean of N fingers drawn apart. The same 20 samples then gave a raw offset
+sigma of 2.43 mV and a hysteresis sigma of 3.61 mV. They are other draws than
+those of Magic's netlist, and 20 samples put a sigma within about 16 %.
 
 Envelope drift check read the ripple
 ------------------------------------
