@@ -415,3 +415,36 @@ window and 0.20 mV at most (the 50 mV window), a gain of 19.8 dB and an IAV
 deviation of 2.8 %. A synthetic record with 0.8 mV of
 ripple at the modulation rate over a known drift is among the post script's
 tests.
+
+CI time with sixteen carrier runs
+---------------------------------
+
+The aim was each carrier run within about 12 minutes of one idle core and the
+whole CI within 30 minutes on 8 cores. The merged netlist and KLU bring a
+decode deck to 1.45 ms a time point with one other run on the machine, which
+puts a whole decode run near 13 minutes of an idle core. The sign-off holds
+sixteen carrier runs: the decode bench at three corners, the two stretch rows
+at three corners each (the 4 Mb/s one half as long), the four review cases at
+tt, and the envelope bench at three corners, whose 60.5 us run at the 97 ps cap
+costs about as much as a decode run. With eight of them side by side a run
+takes about twice its idle time (full-length decode runs of 822 to 1736 s, the
+longest at 500 mV, 4 Mb/s runs of 721 to 756 s and envelope runs of 1228 to
+1343 s in the clean-clone CI of commit 64993c5), since the runs share the
+machine's 8 MB cache and memory, and the last of them start only when the
+first wave ends. That CI run took 3561 s, against 4237 s before the merged
+netlist, and stays over the 30 minutes aimed at. Three cuts were measured and
+not taken:
+
+- A step cap during the carrier would remove the third of the time points that
+  the truncation check rejects (a 90 ps cap took the short deck from 190,502
+  to 135,870 iterations), but ngspice's cap holds over the whole run, and with
+  the carrier off it would multiply the calibration's steps.
+- Raising the truncation tolerance that ngspice lowers to 1 for XSPICE devices
+  (xtrtol) to 2 or 3 cut the iterations by 19 and 29 %, and moved the swing of
+  VO by 2 and 8 % in the same short deck.
+- Device bypass cut the model time by a third, and moved VAV by 3.5 mV in the
+  same deck, which the offset rows cannot afford.
+
+Trapezoidal integration took 25 % fewer iterations, but it had stopped runs at
+a clock edge before (Runs stopped at a clock edge), and was not tried on the
+whole bench set.

@@ -19,39 +19,44 @@ The detector is a common-source NMOS pair whose drains are tied, so the carrier'
 
 ## Results
 
-Every figure below is from `signoff run` in the clean-clone CI run of commit 792fb60 (2026-12-23), with yelenv_core simulated as extracted from its layout (capacitance only) and yelenv_bias and the kit cells from their netlists, at the corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high passives) and ff_hot (ff, 1.98 V, 70 C, low passives). That run's spec/values.csv labels these figures "schematic", because yelenv_bias and the kit cells are not drawn. The envelope rows were not measured in that run: the envelope bench refused its record because VB still drifted in the 500 mV window, and the bench was then lengthened (design notes, Envelope bench and the slower loop) without a second CI run.
+The extracted figures are from `signoff run` in the clean-clone CI run of commit 64993c5 (2026-12-23, `bash .ci/run` with an empty HOME), with yelenv_core simulated as extracted from its layout (capacitance only, parallel fingers merged) and yelenv_bias and the kit cells from their netlists, at the corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high passives) and ff_hot (ff, 1.98 V, 70 C, low passives). That run's spec/values.csv labels them "schematic", because yelenv_bias and the kit cells are not drawn. The schematic figures (in parentheses) are from `signoff sim` with --schematic on the same sources: the envelope bench of signoff/yelenv.toml and the decode bench of signoff/main_job/decode.toml, which holds the decode row alone; the other schematic figures are from the same kind of runs, and a blank means that no schematic run was made.
+
+Each cell gives the extracted figure, then the schematic one in parentheses.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| decode_tt, decode: bit errors, 32-bit PRBS7, 2 Mb/s, h = 20 %, 200 mV | 0 | 0 | 0 | 0 | met |
-| supply_current (carrier on, IREF included) | at most 7 uA | 3.65 uA | | | met at tt, where the row applies |
-| gain, iav_hold (envelope bench) | at least -6 dB, at most 15 % | | | | not measured on the extracted core (see above); on the schematic 20.0 dB and 2.9 % at tt, 21.6 dB and 3.6 % at ss_cold, 18.2 dB and 2.8 % at ff_hot |
-| loop_phase_margin, worse of reception and CAL | at least 55 deg | 80.1 deg | 80.7 deg | 81.1 deg | met |
-| loop_dc_gain | at least 36 dB | 42.1 dB | 42.3 dB | 41.4 dB | met |
-| ready_time: EN to READY and VB settled | at most 80 us | 45.3 us | 43.5 us | 46.6 us | met |
-| offset: after calibration, nominal | at most 2 mV | 1.40 mV | 1.20 mV | 1.74 mV | met |
-| offset_mismatch: after calibration, 20 samples at tt | at most 2 mV | worst 3.75 mV, 4 of 20 over | | | unmet, open |
-| offset_untrimmed: sigma before trim, 20 samples | reported | 3.17 mV | | | reported |
+| decode_tt, decode: bit errors, 32-bit PRBS7, 2 Mb/s, h = 20 %, 200 mV | 0 | 0 (0) | 0 (0) | 0 (0) | met |
+| supply_current (carrier on, IREF included) | at most 7 uA | 3.65 uA (3.31 uA) | | | met at tt, where the row applies |
+| gain: conversion gain, h = 10 %, 200 mV, 1 MHz | at least -6 dB | 19.8 dB (20.2 dB) | 21.4 dB (21.8 dB) | 18.0 dB (18.4 dB) | met |
+| iav_hold: IAV at 50 and 500 mV against 200 mV | at most 15 % | 2.79 % (2.88 %) | 3.92 % (3.90 %) | 2.53 % (2.65 %) | met |
+| loop_phase_margin, worse of reception and CAL | at least 55 deg | 80.1 deg (81.8 deg) | 80.7 deg (81.9 deg) | 81.1 deg (83.1 deg) | met |
+| loop_dc_gain | at least 36 dB | 42.1 dB (42.1 dB) | 42.3 dB (42.3 dB) | 41.4 dB (41.3 dB) | met |
+| ready_time: EN to READY and VB settled | at most 80 us | 45.2 us (43.1 us) | 43.5 us (41.3 us) | 46.6 us (43.7 us) | met |
+| offset: after calibration, nominal | at most 2 mV | 1.40 mV (1.04 mV) | 1.22 mV (0.86 mV) | 1.66 mV (1.19 mV) | met |
+| offset_mismatch: after calibration, 20 samples at tt | at most 2 mV | worst 6.35 mV, 5 of 20 over | | | unmet, open |
+| offset_untrimmed: sigma before trim, 20 samples | reported | 2.43 mV | | | reported |
 | logic_bench, logic_reset | 0 | 0, 0 | | | met |
 | model_gain, model_iav_hold | 1.5 dB, 15 % | | | | not built, open |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | | | | not built, open |
 | decode_h10 (stretch): h = 10 % | 0 | 9 | 0 | 13 | stretch, missed at tt and ff_hot |
 | decode_4mbps (stretch): 4 Mb/s, h = 25 % | 0 | 0 | 0 | 0 | stretch, met |
 
-Rows of the project's own, from the same run:
+Rows of the project's own, from the same runs:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| decode_preamble: errors over the later half of the preamble | 0 | 0 | 0 | 0 |
-| decode_eye: error-free sampling range | at least 0.5 bit | 0.94 | 0.82 | 0.93 |
+| decode_preamble: errors over the later half of the preamble | 0 | 0 (0) | 0 (0) | 0 (0) |
+| decode_eye: error-free sampling range | at least 0.5 bit | 0.94 (0.97) | 0.83 (0.90) | 0.93 (0.98) |
 | decode_500mv: 500 mV, h = 20 % | 0 | 0 | | |
 | decode_deep, decode_deep_500mv: h = 90 % at 200 and 500 mV | 0 | 0, 0 | | |
 | decode_supply: VDD behind 20 ohm, 10 mV step, 3 mV ripple | 0 | 0 | | |
 | core_iav (signoff/core.toml, extracted core alone) | 1.275 to 1.725 uA | 1.55 uA | 1.50 uA | 1.59 uA |
 
-signoff/core.toml passed whole in that run: zero errors in KLayout's deck and in Magic, an LVS match, the core_iav row, and its planted layout fault caught by LVS. In signoff/yelenv.toml both planted faults were caught. At tt the decode bench also gives the smallest edge pulse of VO - VAV (104.7 mV against a half window of 32 mV), its largest lobe inside a run (4.2 mV) and a latency of 256 ns.
+The decode bench's pulse, lobe and latency at the three corners were 104.5, 129.9 and 82.5 mV, 4.2, 5.4 and 2.9 mV, and 256, 273 and 271 ns on the extracted core, against 101.1, 123.8 and 81.9 mV, 3.3, 4.5 and 2.4 mV, and 129, 135 and 132 ns on the schematic. The comparator is slower on the extracted core, whose comparator nodes carry more wiring than the schematic (design notes, Extracted wire loads against the estimates). At 500 mV and tt the lobe inside a run was 23.8 mV on the extracted core (decode_500mv run), 0.74 of the 32 mV half window and over the aim of a half, with every bit right; the pulse there was 376.5 mV.
 
-The plot is that decode run at tt: the carrier envelope with the preamble and the data, VO - VAV averaged over a carrier period, and DOUT against the bits sent. `make decode-tt` draws it again.
+signoff/core.toml passed whole in that run: zero errors in KLayout's deck and in Magic, an LVS match, the core_iav row, and its planted layout fault caught by LVS. In signoff/yelenv.toml both planted faults were caught, and every unmet row is on the list of open items (SIGNOFF OPEN). At tt the decode bench also gives the smallest edge pulse of VO - VAV (104.5 mV against a half window of 32 mV), its largest lobe inside a run (4.2 mV) and a latency of 256 ns.
+
+The plot is the decode run at tt made by `make decode-tt` (the decode bench alone, extracted core): the carrier envelope with the preamble and the data, VO - VAV averaged over a carrier period, and DOUT against the bits sent. It was made before the merged netlist gave each merged device its mismatch scaling (design notes, A merged device took the mismatch of one finger), which changes no nominal run; its figures are those of the CI run.
 
 ![decode at tt](doc/decode_tt.png)
 
@@ -114,4 +119,7 @@ benches/decode_source.inc is generated by `python3 -m yelenv.prbs --preamble 32 
 
 ## Simulation cost
 
-The benches with the carrier are the cost. The decode bench has no step cap: with the carrier off the step grows to the clock's edges, and with it on it stays near 100 ps. On the extracted core (315 devices, every finger and dummy its own) a decode run at 200 mV took 34 to 36 minutes with eight runs side by side on 8 cores, and one at 500 mV took over 40 minutes. The clean-clone CI run quoted above (`bash .ci/run` with an empty HOME, from install to the list of open items) took 4237 s (71 minutes) on 8 cores, over the 30 minutes aimed at: thirteen decode runs, six of them for the stretch rows and four for the review's cases, make most of it.
+The benches with the carrier are the cost. The decode bench has no step cap: with the carrier off the step grows to the clock's edges, and with it on, truncation error holds it near 100 ps (ngspice sets the truncation tolerance to 1 when XSPICE devices are present, as the cosimulated logic is). yelenv.reduce_extracted cuts the extracted core from 299 transistors to 88 instances (design notes, A merged netlist for the extracted core), and the configuration selects the KLU solver. On the merged netlist a decode deck with 4 us of carrier took 92 s with one other simulation on the machine: 63,197 time points, a third of them rejected by the truncation check, and 190,502 Newton iterations, 1.45 ms a time point or 0.48 ms an iteration, 60 % of it in the device models. A whole decode run has 33 us of carrier; `make decode-tt` took 22 minutes with the CI run beside it.
+
+The clean-clone CI run quoted above (`bash .ci/run` with an empty HOME, from install to the list of open items) took 3561 s (59 minutes) on 8 cores, over the 30 minutes aimed at. Its sixteen carrier runs make most of it: the decode bench at three corners, the two stretch rows at three corners each, the four review cases at tt and the envelope bench at three corners. With eight side by side a full-length decode run took 822 to 1736 s (the longest at 500 mV), a 4 Mb/s run 721 to 756 s and an envelope run 1228 to 1343 s. Design notes, CI time with sixteen carrier runs, gives the cuts that were measured and not taken.
+
