@@ -32,9 +32,10 @@ Findings on the plan
      - When the carrier starts, the loop's recovery leaves DOUT low while the
        carrier is high, and PRBS7 from all ones opens with seven ones.
      - high
-     - The decode bench sends an alternating preamble of 48 bits before the
-       data, and only the 32 PRBS bits are scored.
-     - decode bench at every corner.
+     - The decode bench sends an alternating preamble before the data. It is
+       now 32 bits, and its later half is scored with the 32 PRBS bits.
+     - decode bench at every corner (decode_tt, decode_preamble,
+       decode_eye).
    * - R3
      - Detector noise of 2 to 3 mV rms at the comparator input turns the last
        search decisions into coin flips, which no transient shows.
@@ -71,16 +72,23 @@ Findings on the plan
      - Three carrier levels cannot settle in the envelope bench's first time
        budget, and a VB still 5 mV off reads IAV 15 % off.
      - medium
-     - The levels rise (50, 200, 500 mV) with 12, 12 and 24 us of settling,
-       and the post script refuses a record whose VB drifts by more than
-       0.5 mV in a window.
-     - envelope bench, and the pytest case that refuses a drifting record.
+     - The levels rise (50, 200, 500 mV); each now starts with 6 us of CAL
+       high, so the error amplifier's boost brings VB to the level, and then
+       has 10 us in reception before its window. The post script refuses a
+       record whose VB drifts by more than 0.5 mV across a window, taken
+       from VB's mean over each modulation period (design notes, Envelope
+       drift check read the ripple).
+     - envelope bench (gain, iav_hold) at every corner on the extracted
+       core, and the pytest cases that refuse a drifting record and accept
+       ripple at the modulation rate.
    * - R7
      - The first time budget for CI did not close.
      - medium
      - One carrier run was timed, and each carrier bench's length and step
-       were set from it.
-     - the CI run's own wall time, recorded in the README.
+       were set from it. The budget still does not close: the clean-clone CI
+       run of commit 64993c5 took 3561 s against the 30 minutes aimed at
+       (design notes, CI time with sixteen carrier runs).
+     - the CI run's own wall time, recorded in the README; open.
 
 Cases from the second review
 ----------------------------
@@ -97,20 +105,23 @@ Cases from the second review
      - At h = 90 % a step from seven zeros to seven ones makes the pair's
        current jump about 4.4 times, and the loop's correction reverses
        VO - VAV by about 58 mV, beyond the half window.
-     - open. The design has not been run at h = 90 % yet.
-     - pending: deep_modulation
+     - met on the extracted core at tt, 200 and 500 mV (no bit error).
+     - decode_deep and decode_deep_500mv (case a below).
    * - 2
      - With CM returned to VSS, a 10 mV supply step moves M3's current and
        kicks VO - VAV by about 59 mV.
      - CM is returned to VDD in yelenv_envdet, so M3's gate follows its source.
-       No bench applies a supply step yet.
-     - pending: supply_step
+       With VDD behind 20 ohm, a 10 mV step and 3 mV of ripple the decode
+       bench at tt has no bit error on the extracted core.
+     - decode_supply (case c below).
    * - 3
      - The only configuration is of kind models and judges the schematic, so
        a layout that breaks a row or LVS would still pass.
-     - not built yet. A configuration of kind analog for yelenv_core comes
-       with its layout.
-     - pending: layout
+     - signoff/core.toml, of kind analog, holds the drawn core to DRC, LVS
+       and core_iav, and signoff/yelenv.toml simulates every row on the
+       extracted core, matched to the schematic first.
+     - signoff/core.toml and its planted layout fault (pair_finger_swapped),
+       caught by LVS.
    * - 4
      - The search keeps the largest code whose answer is 0, so the residual
        lies anywhere in one LSB on one side, up to 1.5 mV.
