@@ -26,6 +26,8 @@ ir2 vref2 0 100n
 XMR2 vref2 vref2 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 
 .control
+* one thread a run, since signoff runs the benches side by side
+set num_threads=1
 tran 10n 40u
 meas tran iav avg i(vgndrf) from=30u to=40u
 meas tran vav_v avg v(vav) from=30u to=40u

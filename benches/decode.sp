@@ -58,6 +58,8 @@ XLR ready 0 0 vbench vbench ready_host sky130_fd_sc_hd__buf_1
 .tran 1n {tend} {tcarrier-1u}
 
 .control
+* one thread a run, since signoff runs the benches side by side
+set num_threads=1
 save v(dout) v(vo) v(vav) v(env) v(ready) i(vdd)
 run
 meas tran idd_mean avg i(vdd) from=$&tfirst_value to=$&tlast_value

@@ -60,6 +60,8 @@ XLD douta 0 0 vdd vdd dout sky130_fd_sc_hd__buf_2
 .tran 1n {tend} {from1-1u} {tmax}
 
 .control
+* one thread a run, since signoff runs the benches side by side
+set num_threads=1
 save v(vo) v(vb) i(vgndrf)
 run
 let vo = v(vo)

@@ -39,6 +39,8 @@ Vic vbc vboc dc 0 ac 0
 Iic 0 vboc dc 0 ac 0
 
 .control
+* one thread a run, since signoff runs the benches side by side
+set num_threads=1
 * The probe breaks VB between the amplifier's output in the core (vbo) and the bias network,
 * which is the only other load on VB.
 op

@@ -49,6 +49,8 @@ XLR ready 0 0 vbench vbench ready_host sky130_fd_sc_hd__buf_1
 .tran 10n {trim_start+40u} 0 20n
 
 .control
+* one thread a run, since signoff runs the benches side by side
+set num_threads=1
 save v(dout) v(vo) v(vav) v(ready) v(en)
 run
 let dout = v(dout)

@@ -31,6 +31,8 @@ XLD dout 0 0 vdd vdd dout_host sky130_fd_sc_hd__buf_1
 XLR ready 0 0 vdd vdd ready_host sky130_fd_sc_hd__buf_1
 
 .control
+* one thread a run, since signoff runs the benches side by side
+set num_threads=1
 save v(en) v(ready) v(xtop.vb)
 tran 10n 200u
 let en = v(en)
