@@ -53,9 +53,10 @@ XTOP vddi 0 rfp rfn iref en cal_en clk dout ready vo vav gndrf yelenv_top
 XLD dout 0 0 vbench vbench dout_host sky130_fd_sc_hd__buf_1
 XLR ready 0 0 vbench vbench ready_host sky130_fd_sc_hd__buf_1
 
-* No step cap: with the carrier off the step grows to the clock's edges, and with it on the
-* truncation error holds the step near 100 ps (design notes, Carrier time step).
-.tran 1n {tend} {tcarrier-1u}
+* No step cap of our own: ngspice caps the step at the print step, so 10 ns lets the carrier-off
+* part step between the clock's edges, and with the carrier on the truncation error holds the step
+* near 100 ps (design notes, Carrier time step).
+.tran 10n {tend} {tcarrier-1u}
 
 .control
 * one thread a run, since signoff runs the benches side by side

@@ -448,3 +448,88 @@ not taken:
 Trapezoidal integration took 25 % fewer iterations, but it had stopped runs at
 a clock edge before (Runs stopped at a clock edge), and was not tried on the
 whole bench set.
+
+Benches ran two OpenMP threads each
+-----------------------------------
+
+The cache was not what slowed eight side-by-side runs. ngspice gives each run
+two OpenMP threads for its device evaluation unless ``num_threads`` is set, and
+only the comparator bench set it. Eight runs thus put sixteen threads on eight
+cores, and each thread spun on its partner at every evaluation (a third of a
+profile of one run sat in the OpenMP library's wait loop). A short decode deck
+at tt (calibration and 4 us of carrier) took 104 s alone with two threads and
+150 s with one. Eight copies side by side took 487 to 592 s each with two
+threads and 165 to 206 s with one, so one thread a run gives about three times
+the throughput on a full machine. Every bench now sets ``num_threads=1``.
+
+The decode bench's carrier-off part was also capped at 1 ns: ngspice caps the
+step at the print step when a deck gives no cap, and the deck's print step was
+1 ns. With a print step of 10 ns the calibration took 8,054 time points
+instead of 52,321 (16 s instead of 63 s on one thread) and ended on the same
+code (16) with VB within 2 uV.
+
+Slow acquisition at 500 mV
+--------------------------
+
+The lobe at 500 mV on the extracted core (23.8 mV at tt, 0.74 of the half
+window) was mostly the loop still acquiring. When a 500 mV carrier starts, VB
+must fall by about 145 mV, and in reception the error amplifier's 40 nA tail
+slews CC at about 7 mV/us. On the extracted core at tt VB was still falling by
+4 mV/us at the end of the 32 data bits, and VO - VAV carried an offset of
+about 13 mV (RM CM dVAV/dt) through the data. A settled start there would need
+about 30 us of preamble. The small-signal loop cannot be made faster without
+raising the lobe of every run, and the tail's 150 mV of headroom at ss_cold
+leaves no room for a degenerated or strong-inversion pair, which would raise
+the slew rate at the same unity gain.
+
+The error amplifier now has an attack aid beside its five transistors. A small
+PMOS pair with its own 20 nA tail compares VAV with VREF, and when VAV lies
+more than nUT ln 6 (about 60 mV at tt) below VREF the excess of its VAV branch
+over six times its VREF branch is mirrored fourteen times onto VB as a pull
+down. A carrier that starts or grows drags VAV far below that, while a data
+run moves VAV by about nUT ln 2 (h = 90 %) or less. The aid never pushes VB up,
+so a carrier that falls, or a run of low bits, is left to the slow loop. At
+balance it carries no current onto VB, and the loop's figures on the extracted
+core did not move (phase margin 80.0, 80.6 and 81.0 deg, DC gain 42.1, 42.2 and
+41.4 dB, EN to READY 45.0, 43.2 and 46.2 us at tt, ss_cold and ff_hot).
+
+A threshold of nUT ln 3 was tried first. In a short deck of core and bias
+(schematic, carrier at 91.5 MHz, CAL low, mid-scale code) it fired during the
+data at 500 mV and h = 90 % and gave two bit errors, where the landed circuit
+gave none. With ln 6 and ln 10 that case matched the landed circuit to 0.2 mV
+of lobe at tt, ss_cold and ff_hot. The same short decks gave, for 500 mV and
+h = 20 %:
+
+==========  ====================  ======================  ===================
+Corner      VB settled within     Lobe, landed / aid (mV)  Smallest pulse (mV)
+==========  ====================  ======================  ===================
+tt          3 us (about 25 us)    16.0 / 9.8              384 / 326
+ss_cold     3 us                  not run / 11.5          396 (aid)
+==========  ====================  ======================  ===================
+
+The aid adds seven devices and about 20 nA. At 200 mV and h = 20 % it never
+fired (pulse 105.1 mV and lobe 3.41 mV with and without it, tt).
+
+Accuracy of the carrier step
+----------------------------
+
+A short deck of core and bias at 915 MHz (tt, 200 mV, h = 20 %, 32 data bits)
+was run with a 50 ps step cap as the reference, and with the step controls in
+use. We compared the carrier-averaged VO - VAV over the data.
+
+====================================  ===========  =============  ===============
+Step control                          Time points  Largest error  Largest pulse
+====================================  ===========  =============  ===============
+50 ps cap (reference)                 684,259      0              91.69 mV
+97 ps cap, default trtol              352,809      0.47 mV        91.52 mV
+no cap, trtol = 1 (decode bench)      325,815      5.18 mV        87.49 mV
+no cap, trtol = 2                     258,026      7.94 mV        84.76 mV
+no cap, default trtol                 172,110      12.94 mV       81.86 mV
+====================================  ===========  =============  ===============
+
+The decode bench's step control (no cap, with the truncation tolerance of 1
+that ngspice sets when XSPICE devices are present) therefore reads edge
+pulses about 5 % low, which is on the safe side of the margin rows. The 97 ps
+cap of the envelope bench is within 0.5 mV of the reference. The decode bench
+keeps its setting, because a cap holds over the whole run and would cost the
+carrier-off calibration about ten times its time points.
