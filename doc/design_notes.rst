@@ -472,7 +472,7 @@ Slow acquisition at 500 mV
 --------------------------
 
 The lobe at 500 mV on the extracted core (23.8 mV at tt, 0.74 of the half
-window) was mostly the loop still acquiring. When a 500 mV carrier starts, VB
+window) is mostly the loop still acquiring. When a 500 mV carrier starts, VB
 must fall by about 145 mV, and in reception the error amplifier's 40 nA tail
 slews CC at about 7 mV/us. On the extracted core at tt VB was still falling by
 4 mV/us at the end of the 32 data bits, and VO - VAV carried an offset of
@@ -482,33 +482,27 @@ raising the lobe of every run, and the tail's 150 mV of headroom at ss_cold
 leaves no room for a degenerated or strong-inversion pair, which would raise
 the slew rate at the same unity gain.
 
-The error amplifier now has an attack aid beside its five transistors. A small
-PMOS pair with its own 20 nA tail compares VAV with VREF, and when VAV lies
-more than nUT ln 6 (about 60 mV at tt) below VREF the excess of its VAV branch
-over six times its VREF branch is mirrored fourteen times onto VB as a pull
-down. A carrier that starts or grows drags VAV far below that, while a data
-run moves VAV by about nUT ln 2 (h = 90 %) or less. The aid never pushes VB up,
-so a carrier that falls, or a run of low bits, is left to the slow loop. At
-balance it carries no current onto VB, and the loop's figures on the extracted
-core did not move (phase margin 80.0, 80.6 and 81.0 deg, DC gain 42.1, 42.2 and
-41.4 dB, EN to READY 45.0, 43.2 and 46.2 us at tt, ss_cold and ff_hot).
+We tried an attack aid beside the five-transistor amplifier. A small PMOS pair
+with its own 20 nA tail compared VAV with VREF, and when VAV lay more than
+nUT ln 6 below VREF it mirrored the excess of its VAV branch fourteen times
+onto VB as a pull-down. In short decks of core and bias (schematic, carrier
+at 91.5 MHz, CAL low, mid-scale code) it brought VB within a few mV in 3 us at
+500 mV and h = 20 %, and the lobe fell from 16.0 to 9.8 mV at tt (11.5 mV at
+ss_cold, 7.9 mV at ff_hot). A threshold of nUT ln 3 had given two bit errors
+at 500 mV and h = 90 %, where ln 6 matched the landed circuit. The drawn core
+with the aid passed DRC and LVS, and the loop's figures did not move.
 
-A threshold of nUT ln 3 was tried first. In a short deck of core and bias
-(schematic, carrier at 91.5 MHz, CAL low, mid-scale code) it fired during the
-data at 500 mV and h = 90 % and gave two bit errors, where the landed circuit
-gave none. With ln 6 and ln 10 that case matched the landed circuit to 0.2 mV
-of lobe at tt, ss_cold and ff_hot. The same short decks gave, for 500 mV and
-h = 20 %:
-
-==========  ====================  ======================  ===================
-Corner      VB settled within     Lobe, landed / aid (mV)  Smallest pulse (mV)
-==========  ====================  ======================  ===================
-tt          3 us (about 25 us)    16.0 / 9.8              384 / 326
-ss_cold     3 us                  not run / 11.5          396 (aid)
-==========  ====================  ======================  ===================
-
-The aid adds seven devices and about 20 nA. At 200 mV and h = 20 % it never
-fired (pulse 105.1 mV and lobe 3.41 mV with and without it, tt).
+A review of the change (Design review, Attack aid in the error amplifier)
+showed that a fixed threshold cannot tell a growing carrier from a long run of
+ones at deep modulation, where VAV falls up to 97 mV below VREF at ss_cold, so
+the aid can fire inside the data and give false falling edges. Its own attack
+also reaches the comparator as a pulse of the opposite sign when the carrier
+grows during reception (+113 mV in the review's run, DOUT low for 19 us with
+the carrier high), and while it acts the loop is closed through the aid rather
+than the five-transistor amplifier. We withdrew it. The decode bench at
+500 mV keeps its 32-bit preamble, so its lobe still includes the acquisition
+offset, and the aim of a lobe of at most half the half window is not met
+there.
 
 Accuracy of the carrier step
 ----------------------------

@@ -211,3 +211,56 @@ project's own, in the sign-off configuration, and judge the extracted core.
        quantisation.
      - none yet, it belongs to the open offset row.
      - offset_mismatch, pending.
+
+Attack aid in the error amplifier
+---------------------------------
+
+A proposed attack aid (design notes, Slow acquisition at 500 mV) was reviewed
+from the specification, the plan and the amplifier's netlist alone, with short
+decks on a surrogate core around the amplifier. The review ran the threshold
+of nUT ln 3. The aid was withdrawn, so no row covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - At 500 mV and h = 50 to 90 % a run of ones pulls VAV past the
+       threshold (up to 97 mV below VREF at ss_cold, h = 90 %). The aid
+       pulls VB down inside the run, the comparator sees a false falling
+       edge, and bits are lost at ss_cold and ff_hot where the landed
+       amplifier decodes them.
+     - blocking
+     - Aid withdrawn.
+     - decode_deep_500mv at tt on the landed amplifier.
+   * - A2
+     - A carrier stepping from 200 to 500 mV during reception: the aid's
+       attack reaches the comparator as a +113 mV pulse and DOUT stays low
+       for 19 us with the carrier high.
+     - major
+     - Aid withdrawn.
+     - none, no row steps the carrier during the data.
+   * - A3
+     - While the aid acts it sinks up to 690 nA onto VB, eleven to sixteen
+       times the amplifier's own output, so the loop is no longer closed by
+       the specification's five-transistor amplifier.
+     - major
+     - Aid withdrawn.
+     - none needed.
+   * - A4
+     - No bench of the sign-off turns the aid on, so A1 and A2 would pass CI.
+     - major
+     - Aid withdrawn.
+     - none needed.
+   * - A5
+     - Single wide devices for the 3:1 and 14:1 mirrors: the kit's
+       narrow-width effect moved the ratios to 2.5 to 3.5 and 14 to 22 over
+       the corners, so the threshold did not follow temperature as meant.
+     - minor
+     - Aid withdrawn.
+     - none needed.

@@ -52,14 +52,6 @@ SWITCH_W = 2.0              # XMTS and XMBS
 AMP_LOAD_W = 2.0            # XN1 and XN2
 AMP_LOAD_L = 4.0
 OFF_CLAMP_W = 0.42          # XNC and XMNC
-AID_PAIR_W = 12.5           # XPA1 and XPA2
-AID_TAIL_W = 2.0            # XMAT
-AID_MIRROR_W = 1.0          # XNA1 unit, XNA2 AID_RATIO units
-AID_MIRROR_L = 1.0
-AID_RATIO = 6
-AID_OUTPUT_FINGER = 3.5     # XNA4 has AID_OUTPUT_FINGERS, XNA3 is one finger of AID_MIRROR_W
-AID_OUTPUT_FINGERS = 4
-AID_OUTPUT_L = 0.5
 
 # reference
 NB_FINGER = 5.0             # XMN
@@ -565,14 +557,10 @@ def draw_detector(lib=None):
 
     # input pair in ABBA units, the tail devices and their switches at the ends
     unit = pfet(AMP_PAIR_FINGER, AMP_PAIR_L, AMP_PAIR_FINGERS)
-    pair = [(unit, "VAV:pair", alternate(AMP_PAIR_FINGERS, "TAIL", "DA:pair")) if side == "A" else
+    pair = [(unit, "VAV:upper", alternate(AMP_PAIR_FINGERS, "TAIL", "DA:pair")) if side == "A" else
             (unit, "IREF:pair", alternate(AMP_PAIR_FINGERS, "TAIL", "VB:pair"))
             for side in "ABBA" * (AMP_PAIR_UNITS // 2)]
-    aid = [(pfet(AID_PAIR_W, AMP_PAIR_L), "IREF:pair", ["ATAIL", "AY:pair"]),
-           (pfet(AID_PAIR_W, AMP_PAIR_L), "VAV:pair", ["ATAIL", "AX:pair"]),
-           (pfet(AID_TAIL_W, AMP_TAIL_L), "IREF:pair", ["TS", "ATAIL"])]
-    amplifier = (aid
-                 + [(pfet(SWITCH_W, DETECTOR_LOGIC_L), "ENB_AMP:upper", ["rail", "TS"]),
+    amplifier = ([(pfet(SWITCH_W, DETECTOR_LOGIC_L), "ENB_AMP:upper", ["rail", "TS"]),
                   (pfet(AMP_TAIL_FINGER, AMP_TAIL_L), "IREF:pair", ["TS", "TAIL"])]
                  + pair
                  + [(pfet(AMP_TAIL_FINGER, AMP_TAIL_L, BOOST_FINGERS), "IREF:pair", alternate(BOOST_FINGERS, "TAIL", "BS")),
@@ -591,12 +579,7 @@ def draw_detector(lib=None):
             (nfet(DETECTOR_INVERTER_N_W, DETECTOR_LOGIC_L), "CAL:lower", ["rail", "CALB_DET:bottom"]),
             (nfet(DETECTOR_INVERTER_N_W, DETECTOR_LOGIC_L), "CAL:lower", ["rail", "CALB_AMP:bottom"]),
             (nfet(DETECTOR_INVERTER_N_W, DETECTOR_LOGIC_L), "EN:lower", ["rail", "ENB_AMP:bottom"]),
-            (nfet(DETECTOR_INVERTER_N_W, DETECTOR_LOGIC_L), "EN:lower", ["rail", "ENB_REF:bottom"]),
-            (nfet(AID_MIRROR_W, AID_MIRROR_L), "AY:lower", ["rail", "gate"]),
-            (nfet(AID_MIRROR_W, AID_MIRROR_L, AID_RATIO), "AY:lower", alternate(AID_RATIO, "rail", "AX:bottom")),
-            (nfet(AID_MIRROR_W, AID_OUTPUT_L), "AX:lower", ["rail", "gate"]),
-            (nfet(AID_OUTPUT_FINGER, AID_OUTPUT_L, AID_OUTPUT_FINGERS), "AX:lower",
-             alternate(AID_OUTPUT_FINGERS, "rail", "VB:bottom"))]
+            (nfet(DETECTOR_INVERTER_N_W, DETECTOR_LOGIC_L), "EN:lower", ["rail", "ENB_REF:bottom"])]
 
     taps = max(sum(spec[0].size[0] for spec in row) for row in (mirror, amplifier, nrow)) + 1.0
 
@@ -611,18 +594,15 @@ def draw_detector(lib=None):
     # gates of both pfet rows
     y = part.channel(mirror_gate - max(bar_reach(spec[0]) for spec in mirror) - 0.35,
                      ["CALB_DET:upper", "ENB_REF:upper", "CAL:upper", "EN:upper", "IREF:mirror",
-                      "VAV:upper", "VAV:pair", "IREF:pair", "ENB_AMP:upper", "CALB_AMP:upper"])
+                      "VAV:upper", "IREF:pair", "ENB_AMP:upper", "CALB_AMP:upper"])
 
     # pair row with its gates up, n-tap below, one nwell over both rows
     pair_gate = y - 0.35 - max(bar_reach(spec[0]) for spec in amplifier)
     part.track("TAIL", pair_gate - 1.0, None)
     part.track("TS", pair_gate - 2.0, None)
-    part.track("ATAIL", pair_gate - 3.0, None)
     part.track("BS", pair_gate - 2.0, None)
     part.track("DA:pair", pair_gate - 5.0)
     part.track("VB:pair", pair_gate - 7.0)
-    part.track("AX:pair", pair_gate - 9.0)
-    part.track("AY:pair", pair_gate - 11.0)
     vdd_middle, y = part.tap("n", taps, pair_gate - max(height(spec[0]) for spec in amplifier) - MARGIN)
     part.row(amplifier, 0.0, pair_gate, True, vdd_middle)
     rect(part.cell, "nwell", -0.5, y, taps - 0.5, 0.0)
@@ -631,13 +611,12 @@ def draw_detector(lib=None):
     vss_middle, y = part.tap("p", taps, y - 0.8)
     n_gate = y - MARGIN - max(height(spec[0]) for spec in nrow)
     for level, name in enumerate(["VAV:bottom", "VB:bottom", "NB:bottom", "CALB_DET:bottom", "CALB_AMP:bottom",
-                                  "ENB_AMP:bottom", "ENB_REF:bottom", "VO:bottom", "AX:bottom"]):
+                                  "ENB_AMP:bottom", "ENB_REF:bottom", "VO:bottom"]):
         part.track(name, n_gate + 0.5 + level * DETECTOR_PITCH)
     part.track("GNDRF", n_gate + 2.5, "left")
     part.row(nrow, 0.0, n_gate, False, vss_middle)
     part.channel(n_gate - max(bar_reach(spec[0]) for spec in nrow) - 0.35,
-                 ["G1", "G2", "DA:lower", "NB:lower", "CAL:lower", "EN:lower", "ENB_AMP:lower", "ENB_REF:lower",
-                  "AX:lower", "AY:lower"])
+                 ["G1", "G2", "DA:lower", "NB:lower", "CAL:lower", "EN:lower", "ENB_AMP:lower", "ENB_REF:lower"])
     part.tracks["G1"].to = "left"
     part.tracks["G2"].to = "left"
 

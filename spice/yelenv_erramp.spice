@@ -23,19 +23,6 @@ XN2 VB DA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.5
 * unity gain near 25 kHz in reception (f_hp/35), so the lobe in a run stays under half the half window
 XCC VB VSS sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 
-* attack aid, pulls VB down when VAV lies more than nUT ln 6 (about 60 mV) below VREF
-* A starting or growing carrier drags VAV far down, and the tail alone slews VB at 10 mV/us. A
-* data run never reaches the threshold, even at h = 90 %, and the aid never pushes VB up.
-XMAT ATAIL VREF TS VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-XPA1 AX VAV ATAIL VDD sky130_fd_pr__pfet_01v8 w=12.5 l=0.5 ad=3.625 as=3.625 pd=25.58 ps=25.58 nf=1
-XPA2 AY VREF ATAIL VDD sky130_fd_pr__pfet_01v8 w=12.5 l=0.5 ad=3.625 as=3.625 pd=25.58 ps=25.58 nf=1
-
-* AY's current six times against AX's, the excess into a diode and fourteen times onto VB
-XNA1 AY AY VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-XNA2 AX AY VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
-XNA3 AX AX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-XNA4 VB AX VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58 nf=1
-
 * power-down clamp and control inverters
 XNC VB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 XIEN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
