@@ -429,11 +429,11 @@ tt, and the envelope bench at three corners, whose 60.5 us run at the 97 ps cap
 costs about as much as a decode run. With eight of them side by side a run
 takes about twice its idle time (full-length decode runs of 822 to 1736 s, the
 longest at 500 mV, 4 Mb/s runs of 721 to 756 s and envelope runs of 1228 to
-1343 s in the clean-clone CI of commit 64993c5), since the runs share the
-machine's 8 MB cache and memory, and the last of them start only when the
-first wave ends. That CI run took 3561 s, against 4237 s before the merged
-netlist, and stays over the 30 minutes aimed at. Three cuts were measured and
-not taken:
+1343 s in the clean-clone CI of commit 64993c5), because each run then took
+two OpenMP threads (Benches ran two OpenMP threads each), and the last of
+them start only when the first wave ends. That CI run took 3561 s, against
+4237 s before the merged netlist, and stays over the 30 minutes aimed at.
+Three cuts were measured and not taken:
 
 - A step cap during the carrier would remove the third of the time points that
   the truncation check rejects (a 90 ps cap took the short deck from 190,502
@@ -468,11 +468,20 @@ step at the print step when a deck gives no cap, and the deck's print step was
 instead of 52,321 (16 s instead of 63 s on one thread) and ended on the same
 code (16) with VB within 2 uV.
 
+The clean-clone CI run of commit c87cd2b, with both changes, took 3220 s
+against 3561 s before. Its runs at the corners themselves were a quarter to a
+third shorter (decode 1114 to 1189 s against 1517 to 1615 s, envelope 860 to
+938 s against 1228 to 1343 s). signoff starts the runs of the stretch rows and
+review cases only when every run at the corners, the 23 of the offset bench
+among them, has started, and the two runs at 500 mV (1803 and 1542 s) began
+19 and 25 minutes in and ended the sign-off. Every row's figure matched the
+run before to the digits that the README prints.
+
 Slow acquisition at 500 mV
 --------------------------
 
-The lobe at 500 mV on the extracted core (23.8 mV at tt, 0.74 of the half
-window) is mostly the loop still acquiring. When a 500 mV carrier starts, VB
+The lobe at 500 mV on the extracted core (23.3 mV at tt in the CI run of
+commit c87cd2b, 0.73 of the half window) is mostly the loop still acquiring. When a 500 mV carrier starts, VB
 must fall by about 145 mV, and in reception the error amplifier's 40 nA tail
 slews CC at about 7 mV/us. On the extracted core at tt VB was still falling by
 4 mV/us at the end of the 32 data bits, and VO - VAV carried an offset of
@@ -523,7 +532,8 @@ no cap, default trtol                 172,110      12.94 mV       81.86 mV
 
 The decode bench's step control (no cap, with the truncation tolerance of 1
 that ngspice sets when XSPICE devices are present) therefore reads edge
-pulses about 5 % low, which is on the safe side of the margin rows. The 97 ps
-cap of the envelope bench is within 0.5 mV of the reference. The decode bench
-keeps its setting, because a cap holds over the whole run and would cost the
-carrier-off calibration about ten times its time points.
+pulses about 5 % low, so the pulses that the margin aim reads are understated
+rather than flattered. The 97 ps cap of the envelope bench is within 0.5 mV of
+the reference. The decode bench keeps its setting, because a cap holds over
+the whole run and would give the carrier-off calibration about sixty times its
+time points.

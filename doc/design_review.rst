@@ -85,9 +85,10 @@ Findings on the plan
      - The first time budget for CI did not close.
      - medium
      - One carrier run was timed, and each carrier bench's length and step
-       were set from it. The budget still does not close: the clean-clone CI
-       run of commit 64993c5 took 3561 s against the 30 minutes aimed at
-       (design notes, CI time with sixteen carrier runs).
+       were set from it, and every run now takes one thread. The budget
+       still does not close: the clean-clone CI run of commit c87cd2b took
+       3220 s against the 30 minutes aimed at (design notes, CI time with
+       sixteen carrier runs, and Benches ran two OpenMP threads each).
      - the CI run's own wall time, recorded in the README; open.
 
 Cases from the second review

@@ -19,7 +19,7 @@ The detector is a common-source NMOS pair whose drains are tied, so the carrier'
 
 ## Results
 
-The extracted figures are from `signoff run` in the clean-clone CI run of commit 64993c5 (2026-12-23, `bash .ci/run` with an empty HOME), with yelenv_core simulated as extracted from its layout (capacitance only, parallel fingers merged) and yelenv_bias and the kit cells from their netlists, at the corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high passives) and ff_hot (ff, 1.98 V, 70 C, low passives). That run's spec/values.csv labels them "schematic", because yelenv_bias and the kit cells are not drawn. The schematic figures (in parentheses) are from `signoff sim` with --schematic on the same sources: the envelope bench of signoff/yelenv.toml and the decode bench of signoff/main_job/decode.toml, which holds the decode row alone; the other schematic figures are from the same kind of runs, and a blank means that no schematic run was made.
+The extracted figures are from `signoff run` in the clean-clone CI run of commit c87cd2b (2026-12-24, `bash .ci/run` with an empty HOME), with yelenv_core simulated as extracted from its layout (capacitance only, parallel fingers merged) and yelenv_bias and the kit cells from their netlists, at the corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high passives) and ff_hot (ff, 1.98 V, 70 C, low passives). That run's spec/values.csv labels them "schematic", because yelenv_bias and the kit cells are not drawn. The schematic figures (in parentheses) are from `signoff sim` with --schematic: the decode bench of signoff/main_job/decode.toml, which holds the decode row alone, on the sources of c87cd2b, and the other benches of signoff/yelenv.toml on those of 64993c5, whose circuits and benches differ from c87cd2b only in the decode bench's print step and the thread count of each run. A blank means that no schematic run was made.
 
 Each cell gives the extracted figure, then the schematic one in parentheses.
 
@@ -52,11 +52,11 @@ Rows of the project's own, from the same runs:
 | decode_supply: VDD behind 20 ohm, 10 mV step, 3 mV ripple | 0 | 0 | | |
 | core_iav (signoff/core.toml, extracted core alone) | 1.275 to 1.725 uA | 1.55 uA | 1.50 uA | 1.59 uA |
 
-The decode bench's pulse, lobe and latency at the three corners were 104.5, 129.9 and 82.5 mV, 4.2, 5.4 and 2.9 mV, and 256, 273 and 271 ns on the extracted core, against 101.1, 123.8 and 81.9 mV, 3.3, 4.5 and 2.4 mV, and 129, 135 and 132 ns on the schematic. The comparator is slower on the extracted core, whose comparator nodes carry more wiring than the schematic (design notes, Extracted wire loads against the estimates). At 500 mV and tt the lobe inside a run was 23.8 mV on the extracted core (decode_500mv run), 0.74 of the 32 mV half window and over the aim of a half, with every bit right; the pulse there was 376.5 mV.
+The decode bench's pulse, lobe and latency at the three corners were 104.6, 129.8 and 82.5 mV, 4.2, 5.4 and 2.9 mV, and 256, 273 and 270 ns on the extracted core, against 100.7, 123.9 and 81.9 mV, 3.2, 4.6 and 2.6 mV, and 129, 134 and 132 ns on the schematic. The comparator is slower on the extracted core, whose comparator nodes carry more wiring than the schematic (design notes, Extracted wire loads against the estimates). At 500 mV and tt the lobe inside a run was 23.3 mV on the extracted core (decode_500mv run), 0.73 of the 32 mV half window and over the aim of a half, with every bit right; the pulse there was 376.7 mV. The loop is still acquiring there when the data begin, since VB must fall by about 145 mV at the tail's slew rate (design notes, Slow acquisition at 500 mV). At h = 90 % and 500 mV the lobe was 35.9 mV and the eye 0.81 bit, with every bit right.
 
-signoff/core.toml passed whole in that run: zero errors in KLayout's deck and in Magic, an LVS match, the core_iav row, and its planted layout fault caught by LVS. In signoff/yelenv.toml both planted faults were caught, and every unmet row is on the list of open items (SIGNOFF OPEN). At tt the decode bench also gives the smallest edge pulse of VO - VAV (104.5 mV against a half window of 32 mV), its largest lobe inside a run (4.2 mV) and a latency of 256 ns.
+signoff/core.toml passed whole in that run: zero errors in KLayout's deck and in Magic, an LVS match, the core_iav row, and its planted layout fault caught by LVS. In signoff/yelenv.toml both planted faults were caught, and every unmet row is on the list of open items (SIGNOFF OPEN). At tt the decode bench also gives the smallest edge pulse of VO - VAV (104.6 mV against a half window of 32 mV), its largest lobe inside a run (4.2 mV) and a latency of 256 ns.
 
-The plot is the decode run at tt made by `make decode-tt` (the decode bench alone, extracted core): the carrier envelope with the preamble and the data, VO - VAV averaged over a carrier period, and DOUT against the bits sent. It was made before the merged netlist gave each merged device its mismatch scaling (design notes, A merged device took the mismatch of one finger), which changes no nominal run; its figures are those of the CI run.
+The plot is the decode run at tt of that CI run (extracted core), drawn by yelenv.plot_decode as `make decode-tt` draws its own run: the carrier envelope with the preamble and the data, VO - VAV averaged over a carrier period, and DOUT against the bits sent.
 
 ![decode at tt](doc/decode_tt.png)
 
@@ -119,7 +119,6 @@ benches/decode_source.inc is generated by `python3 -m yelenv.prbs --preamble 32 
 
 ## Simulation cost
 
-The benches with the carrier are the cost. The decode bench has no step cap: with the carrier off the step grows to the clock's edges, and with it on, truncation error holds it near 100 ps (ngspice sets the truncation tolerance to 1 when XSPICE devices are present, as the cosimulated logic is). yelenv.reduce_extracted cuts the extracted core from 299 transistors to 88 instances (design notes, A merged netlist for the extracted core), and the configuration selects the KLU solver. On the merged netlist a decode deck with 4 us of carrier took 92 s with one other simulation on the machine: 63,197 time points, a third of them rejected by the truncation check, and 190,502 Newton iterations, 1.45 ms a time point or 0.48 ms an iteration, 60 % of it in the device models. A whole decode run has 33 us of carrier; `make decode-tt` took 22 minutes with the CI run beside it.
+The benches with the carrier are the cost. Every bench runs ngspice on one thread, since signoff runs eight benches side by side and ngspice's default of two OpenMP threads a run put sixteen spinning threads on eight cores (design notes, Benches ran two OpenMP threads each). The decode bench steps its carrier-off calibration at up to 10 ns, and with the carrier on the truncation error holds the step near 100 ps. yelenv.reduce_extracted cuts the extracted core from 299 transistors to 88 instances (design notes, A merged netlist for the extracted core), and the configuration selects the KLU solver. On one thread of an otherwise idle machine the decode bench takes about 24 s for each microsecond of carrier at 200 mV (a deck with 4 us of carrier took 150 s, 53 s of it the calibration at the earlier print step of 1 ns), and about 1.5 times that at 500 mV, where the step is shorter. With eight such runs side by side each took 1.1 to 1.4 times as long as alone.
 
-The clean-clone CI run quoted above (`bash .ci/run` with an empty HOME, from install to the list of open items) took 3561 s (59 minutes) on 8 cores, over the 30 minutes aimed at. Its sixteen carrier runs make most of it: the decode bench at three corners, the two stretch rows at three corners each, the four review cases at tt and the envelope bench at three corners. With eight side by side a full-length decode run took 822 to 1736 s (the longest at 500 mV), a 4 Mb/s run 721 to 756 s and an envelope run 1228 to 1343 s. Design notes, CI time with sixteen carrier runs, gives the cuts that were measured and not taken.
-
+The clean-clone CI run quoted above (`bash .ci/run` with an empty HOME, from install to the list of open items) took 3220 s (54 minutes) on 8 cores, over the 30 minutes aimed at. Its sixteen carrier runs make most of it: the decode bench at three corners, the two stretch rows at three corners each, the four review cases at tt and the envelope bench at three corners. The decode runs at 200 mV took 1114 to 1275 s, the 4 Mb/s runs 556 to 719 s, the envelope runs 860 to 938 s and the decode run at 500 mV 1803 s. signoff starts the runs of the stretch rows and review cases only after every run at the corners themselves, including the 23 of the offset bench, so the two runs at 500 mV start about 20 minutes in and end the sign-off. Design notes, CI time with sixteen carrier runs and Accuracy of the carrier step, give the cuts that were measured and not taken.
