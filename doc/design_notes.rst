@@ -513,6 +513,25 @@ than the five-transistor amplifier. We withdrew it. The decode bench at
 offset, and the aim of a lobe of at most half the half window is not met
 there.
 
+From a settled start the circuit meets that aim. We ran the decode deck of the
+CI run of commit c87cd2b once outside CI at each corner, at 500 mV and
+h = 20 %, with the carrier held at the '1' level for 30 us before the
+preamble, on the extracted core. VB then moved by 1 to 10 mV over the
+preamble, whose mean carrier lies below the '1' level, against about 100 mV
+in the CI's run at tt.
+
+==========  ===========  ==========  ==========  ========  ==========
+Corner      Half window  Pulse (mV)  Lobe (mV)   Eye       Bit errors
+==========  ===========  ==========  ==========  ========  ==========
+tt          32.0         280.0       8.5         0.90      0
+ss_cold     29.2         334.9       11.1        0.76      0
+ff_hot      34.9         235.6       6.3         0.94      0
+==========  ===========  ==========  ==========  ========  ==========
+
+Each run took about 50 minutes of one core, against 30 minutes for the CI's
+decode_500mv run, which would make the sign-off's longest runs longer still,
+so the CI rows at 500 mV keep the bench as it is.
+
 Accuracy of the carrier step
 ----------------------------
 

@@ -52,7 +52,7 @@ Rows of the project's own, from the same runs:
 | decode_supply: VDD behind 20 ohm, 10 mV step, 3 mV ripple | 0 | 0 | | |
 | core_iav (signoff/core.toml, extracted core alone) | 1.275 to 1.725 uA | 1.55 uA | 1.50 uA | 1.59 uA |
 
-The decode bench's pulse, lobe and latency at the three corners were 104.6, 129.8 and 82.5 mV, 4.2, 5.4 and 2.9 mV, and 256, 273 and 270 ns on the extracted core, against 100.7, 123.9 and 81.9 mV, 3.2, 4.6 and 2.6 mV, and 129, 134 and 132 ns on the schematic. The comparator is slower on the extracted core, whose comparator nodes carry more wiring than the schematic (design notes, Extracted wire loads against the estimates). At 500 mV and tt the lobe inside a run was 23.3 mV on the extracted core (decode_500mv run), 0.73 of the 32 mV half window and over the aim of a half, with every bit right; the pulse there was 376.7 mV. The loop is still acquiring there when the data begin, since VB must fall by about 145 mV at the tail's slew rate (design notes, Slow acquisition at 500 mV). At h = 90 % and 500 mV the lobe was 35.9 mV and the eye 0.81 bit, with every bit right.
+The decode bench's pulse, lobe and latency at the three corners were 104.6, 129.8 and 82.5 mV, 4.2, 5.4 and 2.9 mV, and 256, 273 and 270 ns on the extracted core, against 100.7, 123.9 and 81.9 mV, 3.2, 4.6 and 2.6 mV, and 129, 134 and 132 ns on the schematic. The comparator is slower on the extracted core, whose comparator nodes carry more wiring than the schematic (design notes, Extracted wire loads against the estimates). At 500 mV and tt the lobe inside a run was 23.3 mV on the extracted core (decode_500mv run), 0.73 of the 32 mV half window and over the aim of a half, with every bit right; the pulse there was 376.7 mV. The loop is still acquiring there when the data begin, since VB must fall by about 145 mV at the tail's slew rate. Held at the '1' level for 30 us before the preamble, runs outside CI on the same deck gave lobes of 8.5, 11.1 and 6.3 mV at tt, ss_cold and ff_hot, under half the half window at each (design notes, Slow acquisition at 500 mV). At h = 90 % and 500 mV the lobe was 35.9 mV and the eye 0.81 bit, with every bit right.
 
 signoff/core.toml passed whole in that run: zero errors in KLayout's deck and in Magic, an LVS match, the core_iav row, and its planted layout fault caught by LVS. In signoff/yelenv.toml both planted faults were caught, and every unmet row is on the list of open items (SIGNOFF OPEN). At tt the decode bench also gives the smallest edge pulse of VO - VAV (104.6 mV against a half window of 32 mV), its largest lobe inside a run (4.2 mV) and a latency of 256 ns.
 
