@@ -160,7 +160,10 @@ project's own, in the sign-off configuration, and judge the extracted core.
        against a 28.5 mV trip.
      - As C1: the loop's unity gain in reception fell from 64 to 25 kHz, and
        the lobe there is 14.9 mV against a 29.2 mV half window.
-     - decode_500mv at tt, and the margin table in the design notes.
+     - decode_500mv at tt, where the loop is still acquiring when the data
+       begin (lobe 23.3 mV in the CI run of c87cd2b), and runs from a settled
+       start outside CI at every corner (lobes of 8.5 to 11.1 mV, design
+       notes, Slow acquisition at 500 mV).
    * - a
      - Deep modulation, h = 90 %, at 200 and 500 mV: a step from a run of
        zeros to a run of ones moves the pair's current several times over.
