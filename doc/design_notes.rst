@@ -499,7 +499,12 @@ at 91.5 MHz, CAL low, mid-scale code) it brought VB within a few mV in 3 us at
 500 mV and h = 20 %, and the lobe fell from 16.0 to 9.8 mV at tt (11.5 mV at
 ss_cold, 7.9 mV at ff_hot). A threshold of nUT ln 3 had given two bit errors
 at 500 mV and h = 90 %, where ln 6 matched the landed circuit. The drawn core
-with the aid passed DRC and LVS, and the loop's figures did not move.
+with the aid passed DRC and LVS, and the loop's figures did not move. Its
+first layout failed DRC with two pairs of vias that touched or overlapped. The aid's
+devices shifted the error amplifier's pair row, and a pair gate then dropped
+onto the VAV gate track next to an M3 gate of the row above. A gate track of
+its own for the pair (VAV:pair) fixed it. Any change of the amplifier row's
+length meets the same hazard.
 
 A review of the change (Design review, Attack aid in the error amplifier)
 showed that a fixed threshold cannot tell a growing carrier from a long run of

@@ -33,9 +33,14 @@ Findings on the plan
        carrier is high, and PRBS7 from all ones opens with seven ones.
      - high
      - The decode bench sends an alternating preamble before the data. It is
-       now 32 bits, and its later half is scored with the 32 PRBS bits.
+       now 32 bits, and its later half is scored with the 32 PRBS bits. At
+       200 mV VO - VAV carries under 1 mV of the loop's recovery when the
+       data begin (tt). At 500 mV the loop needs about 30 us more, so the CI
+       run at 500 mV decodes a loop still acquiring.
      - decode bench at every corner (decode_tt, decode_preamble,
-       decode_eye).
+       decode_eye), decode_500mv at tt, and settled-start runs at 500 mV
+       outside CI at every corner (design notes, Slow acquisition at
+       500 mV).
    * - R3
      - Detector noise of 2 to 3 mV rms at the comparator input turns the last
        search decisions into coin flips, which no transient shows.
