@@ -15,7 +15,7 @@ include mk/layout.mk
 # Committed generated source: it must equal what its generator writes now.
 sources:
 	mkdir -p build
-	$(PYTHON) -m yelenv.prbs --preamble 32 --bits 32 --output build/decode_source.inc
+	$(PYTHON) -m yelenv.prbs --preamble 8 --bits 32 --output build/decode_source.inc
 	cmp build/decode_source.inc benches/decode_source.inc
 
 test: all sources

@@ -1,7 +1,7 @@
 * yelenv envelope bench: conversion gain and IAV hold at 50, 200 and 500 mV, h = 10 %, 1 MHz square modulation
 
 .param vdd=1.8
-.param h=0.1 fmod=1e6 fcarrier=915e6 tmax=97p
+.param h=0.1 fmod=1e6 fcarrier=915e6 tmax=200p
 .param amp1=0.05 amp2=0.2 amp3=0.5
 .param t2=20u t3=40u tend=60.5u
 .param from1=16u to1=20u from2=36u to2=40u from3=56u to3=60u
@@ -57,6 +57,10 @@ XBIAS rfp rfn vb g1 g2 0 yelenv_bias
 XCORE vdd 0 gndrf g1 g2 vb vo vav iref en cal t4 t0 t0 t0 t0 douta yelenv_core
 XLD douta 0 0 vdd vdd dout sky130_fd_sc_hd__buf_2
 
+* Trapezoidal integration at a 200 ps cap reads the pulses of VO - VAV within 0.4 mV of a
+* 50 ps reference, with half the time points of Gear at 97 ps (design notes, Accuracy of the
+* carrier step).
+.option method=trap
 .tran 1n {tend} {from1-1u} {tmax}
 
 .control

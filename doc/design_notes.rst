@@ -94,6 +94,12 @@ carrier starting at 4.2 us, whose edges do not coincide, ran through with every
 variant we tried. The host clock in every bench now has its edges 0.3 us after
 each microsecond, clear of the bit boundaries at 2 and 4 Mb/s.
 
+With the clock's edges clear of the bit boundaries, trapezoidal integration
+without a step cap ran through calibration and 6 us of carrier on the whole top
+at tt, ss_cold and ff_hot (short decode decks on the extracted core), and the
+decode bench now uses it (Accuracy of the carrier step). The carrier-off
+benches keep Gear.
+
 Hysteresis centre moves between CAL and reception
 -------------------------------------------------
 
@@ -535,7 +541,37 @@ ff_hot      34.9         235.6       6.3         0.94      0
 
 Each run took about 50 minutes of one core, against 30 minutes for the CI's
 decode_500mv run, which would make the sign-off's longest runs longer still,
-so the CI rows at 500 mV keep the bench as it is.
+so the CI rows at 500 mV kept the bench as it was. The decode bench now reaches
+the settled state at a lower carrier (Acquisition at a lower carrier).
+
+Acquisition at a lower carrier
+------------------------------
+
+The loop's acquisition does not depend on the carrier frequency: the pair
+rectifies the envelope, and RB with CB and the gate is a pole near 2.9 MHz, far
+below the carrier. The decode bench therefore lets the loop settle on a carrier
+of 45.75 MHz (a twentieth of 915 MHz) for 60 us after calibration, with the
+alternating preamble at the bit rate, and switches to 915 MHz, phase continuous,
+for the last 8 preamble bits and the data. Only the 915 MHz part is scored.
+
+We checked that VB does not see the switch. In a deck of core and bias
+(schematic, alternating preamble at 500 mV, 40 us at 91.5 MHz and then 12 us at
+915 MHz) VB ran on across the switch at tt, ss_cold and ff_hot. At ff_hot,
+where it had settled, it moved by 0.08 mV over the 11 us after the switch. On
+the extracted top at tt and 500 mV, with 45.75 MHz, VB fell from 521 to
+387 mV in 40 us and kept its slope through the switch (0.27, 0.26 and 0.22 mV
+a microsecond in the microseconds around it), so what was left was the
+acquisition itself, on a time constant of about 9 us. The acquisition is
+therefore 60 us long, and the bench prints VB's slope over the 915 MHz
+preamble (vb_slope_mv_us). At 45.75 MHz the bench takes 380 time points a
+microsecond against 6,500 at 915 MHz, and 40 us of it took about 45 s of one
+core.
+
+With 40 us of acquisition the decode bench at tt (extracted core, 200 mV)
+decoded with no error, an eye of 0.93 bit, a pulse of 94.3 mV, a lobe of
+3.1 mV and a VB slope of -0.0001 mV/us. At 500 mV it gave an eye of 0.91 bit,
+a pulse of 297.6 mV and a lobe of 8.3 mV, under half the half window, against
+23.3 mV with the 32-bit preamble at 915 MHz, and a VB slope of -0.22 mV/us.
 
 Accuracy of the carrier step
 ----------------------------
@@ -544,20 +580,50 @@ A short deck of core and bias at 915 MHz (tt, 200 mV, h = 20 %, 32 data bits)
 was run with a 50 ps step cap as the reference, and with the step controls in
 use. We compared the carrier-averaged VO - VAV over the data.
 
-====================================  ===========  =============  ===============
-Step control                          Time points  Largest error  Largest pulse
-====================================  ===========  =============  ===============
-50 ps cap (reference)                 684,259      0              91.69 mV
-97 ps cap, default trtol              352,809      0.47 mV        91.52 mV
-no cap, trtol = 1 (decode bench)      325,815      5.18 mV        87.49 mV
-no cap, trtol = 2                     258,026      7.94 mV        84.76 mV
-no cap, default trtol                 172,110      12.94 mV       81.86 mV
-====================================  ===========  =============  ===============
+==============================================  ===========  =============  ===============
+Step control                                    Time points  Largest error  Largest pulse
+==============================================  ===========  =============  ===============
+Gear, 50 ps cap (reference)                     684,259      0              91.69 mV
+Gear, 97 ps cap (envelope bench before)         352,809      0.47 mV        91.52 mV
+Gear, 200 ps cap                                172,182      1.15 mV        92.42 mV
+Gear, no cap, trtol = 1 (decode bench before)   325,815      5.18 mV        87.49 mV
+Gear, no cap, trtol = 2                         258,026      7.94 mV        84.76 mV
+Gear, no cap, default trtol                     172,110      12.94 mV       81.86 mV
+trapezoidal, 200 ps cap (envelope bench)        171,259      0.34 mV        91.74 mV
+trapezoidal, 300 ps cap                         115,138      8.39 mV        84.45 mV
+trapezoidal, no cap, trtol = 1 (decode bench)   239,605      2.08 mV        92.57 mV
+trapezoidal, no cap, default trtol              106,642      14.24 mV       87.61 mV
+==============================================  ===========  =============  ===============
 
-The decode bench's step control (no cap, with the truncation tolerance of 1
-that ngspice sets when XSPICE devices are present) therefore reads edge
-pulses about 5 % low, so the pulses that the margin aim reads are understated
-rather than flattered. The 97 ps cap of the envelope bench is within 0.5 mV of
-the reference. The decode bench keeps its setting, because a cap holds over
-the whole run and would give the carrier-off calibration about sixty times its
-time points.
+With Gear and no cap, at the truncation tolerance of 1 that ngspice sets when
+XSPICE devices are present, the decode bench read edge pulses about 5 % low.
+Trapezoidal integration at the same tolerance reads them 1 % high with a
+quarter fewer time points, and the decode bench now uses it. On the whole top
+at tt the step during the carrier went from a median of 111 ps to 155 ps
+(9,000 to 6,500 accepted time points a microsecond), and a short deck of
+calibration and 6 us of carrier took 212,418 Newton iterations instead of
+278,162. A cap still holds over the whole run and would give the carrier-off
+calibration many times its time points (a 200 ps cap made that short deck
+three times as long), so the decode bench has none.
+
+The envelope bench reads the swing at 50 mV as well as at 200 mV, and there the
+truncation error alone is not enough. A run at tt with trapezoidal integration,
+trtol = 1, no cap and each level settled at a twentieth of the carrier read the
+gain 0.6 dB low at 200 mV and 2.1 dB low at 50 mV. We put it down to the step
+growing with a small carrier, and did not look into it further. The
+envelope bench therefore caps the step at 200 ps with trapezoidal integration,
+which holds the reference within 0.34 mV with half the time points of Gear at
+97 ps. The whole envelope bench at tt, extracted core, gave these figures.
+
+===========================  ==========  ============  =============  ===========
+Step control                 gain (dB)   gain 50 mV    gain 500 mV    iav_dev_pct
+===========================  ==========  ============  =============  ===========
+Gear, 50 ps cap (reference)  19.83       10.89         21.79          2.59
+Gear, 97 ps cap (before)     19.82       10.87         21.79          2.79
+trapezoidal, 200 ps cap      19.84       10.88         21.85          3.13
+===========================  ==========  ============  =============  ===========
+
+The gains agree within 0.06 dB. The pair's current at 500 mV reads 0.6 %
+high at the 200 ps cap, so iav_dev_pct is overstated by about half a point,
+against a limit of 15 %. The reference run took 1439 s of one core, three
+times the bench's run.

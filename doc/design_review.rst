@@ -32,15 +32,13 @@ Findings on the plan
      - When the carrier starts, the loop's recovery leaves DOUT low while the
        carrier is high, and PRBS7 from all ones opens with seven ones.
      - high
-     - The decode bench sends an alternating preamble before the data. It is
-       now 32 bits, and its later half is scored with the 32 PRBS bits. At
-       200 mV VO - VAV carries under 1 mV of the loop's recovery when the
-       data begin (tt). At 500 mV the loop needs about 30 us more, so the CI
-       run at 500 mV decodes a loop still acquiring.
+     - The decode bench sends an alternating preamble before the data. The
+       loop settles on it for 60 us at a twentieth of the carrier, and its
+       last 8 bits go out at 915 MHz, with their later half scored with the
+       32 PRBS bits (design notes, Acquisition at a lower carrier).
      - decode bench at every corner (decode_tt, decode_preamble,
-       decode_eye), decode_500mv at tt, and settled-start runs at 500 mV
-       outside CI at every corner (design notes, Slow acquisition at
-       500 mV).
+       decode_eye, with VB's slope over the 915 MHz preamble printed as
+       vb_slope_mv_us), and decode_500mv at tt.
    * - R3
      - Detector noise of 2 to 3 mV rms at the comparator input turns the last
        search decisions into coin flips, which no transient shows.
@@ -165,10 +163,10 @@ project's own, in the sign-off configuration, and judge the extracted core.
        against a 28.5 mV trip.
      - As C1: the loop's unity gain in reception fell from 64 to 25 kHz, and
        the lobe there is 14.9 mV against a 29.2 mV half window.
-     - decode_500mv at tt, where the loop is still acquiring when the data
-       begin (lobe 23.3 mV in the CI run of c87cd2b), and runs from a settled
-       start outside CI at every corner (lobes of 8.5 to 11.1 mV, design
-       notes, Slow acquisition at 500 mV).
+     - decode_500mv at tt, which starts from the settled loop (design notes,
+       Acquisition at a lower carrier), and the runs from a settled start
+       outside CI at every corner (lobes of 8.5 to 11.1 mV, design notes,
+       Slow acquisition at 500 mV).
    * - a
      - Deep modulation, h = 90 %, at 200 and 500 mV: a step from a run of
        zeros to a run of ones moves the pair's current several times over.
@@ -191,7 +189,8 @@ project's own, in the sign-off configuration, and judge the extracted core.
    * - e
      - The carrier started 1.7 us after CAL fell, before VB was within 1 mV.
      - The carrier starts at 50 us, about 6 us after READY; the startup bench
-       puts VB within 1 mV by READY at every corner.
+       puts VB within 1 mV by READY at every corner. The loop then settles on
+       the carrier for 60 us before the 915 MHz part of the run.
      - decode and startup at every corner.
    * - f
      - The calibration short was 87 kohm at fs, -20 C, 1.62 V.

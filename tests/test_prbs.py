@@ -41,33 +41,33 @@ def test_preamble_alternates_and_ends_low():
 
 def test_envelope_points():
     points = prbs.envelope_points(2, 8)
-    assert points[:3] == [("0", "0"), ("{tcarrier}", "0"), ("{tcarrier+0.1*tbit}", "{amp}")]
+    assert points[:3] == [("0", "{amp*(1-h)}"), ("{tpre}", "{amp*(1-h)}"), ("{tpre+0.1*tbit}", "{amp}")]
     # Preamble 1 0, then data 1111111 0: edges at bits 1, 2 and 9.
-    assert points[3:5] == [("{tcarrier+1*tbit}", "{amp}"), ("{tcarrier+1.1*tbit}", "{amp*(1-h)}")]
-    assert points[5:7] == [("{tcarrier+2*tbit}", "{amp*(1-h)}"), ("{tcarrier+2.1*tbit}", "{amp}")]
-    assert points[7:9] == [("{tcarrier+9*tbit}", "{amp}"), ("{tcarrier+9.1*tbit}", "{amp*(1-h)}")]
-    assert points[9:] == [("{tcarrier+14*tbit}", "{amp*(1-h)}")]
+    assert points[3:5] == [("{tpre+1*tbit}", "{amp}"), ("{tpre+1.1*tbit}", "{amp*(1-h)}")]
+    assert points[5:7] == [("{tpre+2*tbit}", "{amp*(1-h)}"), ("{tpre+2.1*tbit}", "{amp}")]
+    assert points[7:9] == [("{tpre+9*tbit}", "{amp}"), ("{tpre+9.1*tbit}", "{amp*(1-h)}")]
+    assert points[9:] == [("{tpre+14*tbit}", "{amp*(1-h)}")]
 
 
 def test_source_file(tmp_path):
     output = tmp_path / "decode_source.inc"
-    completed = subprocess.run([sys.executable, "-m", "yelenv.prbs", "--preamble", "32", "--bits", "32",
+    completed = subprocess.run([sys.executable, "-m", "yelenv.prbs", "--preamble", "8", "--bits", "32",
                                 "--output", str(output)], cwd=ROOT, capture_output=True, text=True)
     assert completed.returncode == 0, completed.stderr
     assert completed.stdout == ""
     lines = output.read_text().splitlines()
-    assert "python3 -m yelenv.prbs --preamble 32 --bits 32" in lines[0]
+    assert "python3 -m yelenv.prbs --preamble 8 --bits 32" in lines[0]
     assert lines[0].startswith("*")
-    assert lines[1] == "Venv env 0 PWL("
+    assert lines[1] == "Vdata data 0 PWL("
     assert lines[-1] == "+ )"
     # First PRBS edge at the end of the preamble, last point four bits after the data.
-    assert "+ {tcarrier+32.1*tbit} {amp}" in lines
-    assert lines[-2] == "+ {tcarrier+68*tbit} {amp}"
+    assert "+ {tpre+8.1*tbit} {amp}" in lines
+    assert lines[-2] == "+ {tpre+44*tbit} {amp}"
 
 
 def test_committed_source_is_current():
     committed = ROOT / "benches" / "decode_source.inc"
-    assert committed.read_text() == prbs.source_text(32, 32)
+    assert committed.read_text() == prbs.source_text(8, 32)
 
 
 @pytest.mark.parametrize("arguments", [["--preamble", "47", "--bits", "32"], ["--preamble", "48", "--bits", "0"]])
