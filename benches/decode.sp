@@ -4,14 +4,14 @@
 .param vdd=1.8
 .param h=0.2 bitrate=2e6 amp=0.2 fcarrier=915e6 facquire={fcarrier/20}
 .param rsupply=1m vstep=0 vripple=0 fripple=1.37e6
-.param tbit={1/bitrate} tcarrier=50u tacquire=60u
-.param tpre={tcarrier+tacquire} tfirst={tpre+8*tbit} tend={tfirst+33*tbit+0.1u}
+.param tbit={1/bitrate} tcarrier=50u tacquire={amp > 0.3 ? 60u : 36u}
+.param tpre={tcarrier+tacquire} tfirst={tpre+4*tbit} tend={tfirst+33*tbit+0.1u}
 .csparam vdd_value = {vdd}
 .csparam tbit_value = {tbit}
 .csparam tfirst_value = {tfirst}
 .csparam tlast_value = {tfirst+32*tbit}
 .csparam tpre_value = {tpre}
-.csparam tslope_value = {tpre+4*tbit}
+.csparam tslope_value = {tpre+2*tbit}
 .csparam fcarrier_value = {fcarrier}
 
 * IP supply behind its source resistance, and a separate one for the bench's own reference and loads
@@ -40,13 +40,13 @@ rvclk clks clk 1k
 
 * acquisition: the alternating preamble from tcarrier to tpre on a carrier of facquire
 * After a 500 mV carrier starts, VB falls by about 135 mV and comes within 1 mV of its settled
-* value in about 50 us. A twentieth of the carrier frequency takes about a seventeenth of the time
+* value in about 50 us, and at 200 mV it is within 0.1 mV after 35 us. A twentieth of the carrier frequency takes about a seventeenth of the time
 * points of 915 MHz, and VB runs on across the switch with no step (design notes, Acquisition at a
 * lower carrier).
 vacq acq 0 pulse({amp*(1-h)} {amp} {tcarrier} {0.1*tbit} {0.1*tbit} {0.9*tbit} {2*tbit} {tacquire/(2*tbit)})
 von on 0 pwl(0 0 {tcarrier} 0 {tcarrier+0.1*tbit} 1)
 
-* then 8 preamble bits and the data at 915 MHz, phase continuous at tpre
+* then 4 preamble bits and the data at 915 MHz, phase continuous at tpre
 .include decode_source.inc
 benv env 0 v = time < tpre ? v(on)*v(acq) : v(data)
 
@@ -77,7 +77,7 @@ run
 meas tran idd_mean avg i(vdd) from=$&tfirst_value to=$&tlast_value
 meas tran ready_v find v(ready) at=$&tpre_value
 
-* VB's drift over the preamble at 915 MHz, two alternating periods against the next two
+* VB's drift over the preamble at 915 MHz, one alternating period against the next
 meas tran vb_early avg v(xtop.vb) from=$&tpre_value to=$&tslope_value
 meas tran vb_late avg v(xtop.vb) from=$&tslope_value to=$&tfirst_value
 let vb_slope_mv_us = (vb_late - vb_early) / ($&tfirst_value - $&tslope_value) * 1e-3
@@ -93,7 +93,7 @@ wrdata decode.dat dout vdiff env
 echo "bit_s = $&tbit_value" > decode.params
 echo "t_first_s = $&tfirst_value" >> decode.params
 echo "n_bits = 32" >> decode.params
-echo "n_preamble = 8" >> decode.params
+echo "n_preamble = 4" >> decode.params
 echo "vdd = $&vdd_value" >> decode.params
 echo "f_carrier_hz = $&fcarrier_value" >> decode.params
 .endc

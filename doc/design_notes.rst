@@ -550,9 +550,9 @@ Acquisition at a lower carrier
 The loop's acquisition does not depend on the carrier frequency: the pair
 rectifies the envelope, and RB with CB and the gate is a pole near 2.9 MHz, far
 below the carrier. The decode bench therefore lets the loop settle on a carrier
-of 45.75 MHz (a twentieth of 915 MHz) for 60 us after calibration, with the
+of 45.75 MHz (a twentieth of 915 MHz) after calibration, with the
 alternating preamble at the bit rate, and switches to 915 MHz, phase continuous,
-for the last 8 preamble bits and the data. Only the 915 MHz part is scored.
+for the last 4 preamble bits and the data. Only the 915 MHz part is scored.
 
 We checked that VB does not see the switch. In a deck of core and bias
 (schematic, alternating preamble at 500 mV, 40 us at 91.5 MHz and then 12 us at
@@ -562,12 +562,14 @@ the extracted top at tt and 500 mV, with 45.75 MHz, VB fell from 521 to
 387 mV in 40 us and kept its slope through the switch (0.27, 0.26 and 0.22 mV
 a microsecond in the microseconds around it), so what was left was the
 acquisition itself, on a time constant of about 9 us. The acquisition is
-therefore 60 us long, and the bench prints VB's slope over the 915 MHz
+therefore 60 us long at 500 mV. At 200 mV and tt VB was within 0.1 mV of its
+final value 35 us after the carrier started, so the acquisition is 36 us
+there. The bench prints VB's slope over the 915 MHz
 preamble (vb_slope_mv_us). At 45.75 MHz the bench takes 380 time points a
 microsecond against 6,500 at 915 MHz, and 40 us of it took about 45 s of one
 core.
 
-With 40 us of acquisition the decode bench at tt (extracted core, 200 mV)
+With 40 us of acquisition and 8 preamble bits at 915 MHz, the decode bench at tt (extracted core, 200 mV)
 decoded with no error, an eye of 0.93 bit, a pulse of 94.3 mV, a lobe of
 3.1 mV and a VB slope of -0.0001 mV/us. At 500 mV it gave an eye of 0.91 bit,
 a pulse of 297.6 mV and a lobe of 8.3 mV, under half the half window, against

@@ -33,8 +33,8 @@ Findings on the plan
        carrier is high, and PRBS7 from all ones opens with seven ones.
      - high
      - The decode bench sends an alternating preamble before the data. The
-       loop settles on it for 60 us at a twentieth of the carrier, and its
-       last 8 bits go out at 915 MHz, with their later half scored with the
+       loop settles on it for 36 us (60 us at 500 mV) at a twentieth of the
+       carrier, and its last 4 bits go out at 915 MHz, with their later half scored with the
        32 PRBS bits (design notes, Acquisition at a lower carrier).
      - decode bench at every corner (decode_tt, decode_preamble,
        decode_eye, with VB's slope over the 915 MHz preamble printed as
@@ -190,7 +190,7 @@ project's own, in the sign-off configuration, and judge the extracted core.
      - The carrier started 1.7 us after CAL fell, before VB was within 1 mV.
      - The carrier starts at 50 us, about 6 us after READY; the startup bench
        puts VB within 1 mV by READY at every corner. The loop then settles on
-       the carrier for 60 us before the 915 MHz part of the run.
+       the carrier for 36 to 60 us before the 915 MHz part of the run.
      - decode and startup at every corner.
    * - f
      - The calibration short was 87 kohm at fs, -20 C, 1.62 V.

@@ -51,23 +51,23 @@ def test_envelope_points():
 
 def test_source_file(tmp_path):
     output = tmp_path / "decode_source.inc"
-    completed = subprocess.run([sys.executable, "-m", "yelenv.prbs", "--preamble", "8", "--bits", "32",
+    completed = subprocess.run([sys.executable, "-m", "yelenv.prbs", "--preamble", "4", "--bits", "32",
                                 "--output", str(output)], cwd=ROOT, capture_output=True, text=True)
     assert completed.returncode == 0, completed.stderr
     assert completed.stdout == ""
     lines = output.read_text().splitlines()
-    assert "python3 -m yelenv.prbs --preamble 8 --bits 32" in lines[0]
+    assert "python3 -m yelenv.prbs --preamble 4 --bits 32" in lines[0]
     assert lines[0].startswith("*")
     assert lines[1] == "Vdata data 0 PWL("
     assert lines[-1] == "+ )"
     # First PRBS edge at the end of the preamble, last point four bits after the data.
-    assert "+ {tpre+8.1*tbit} {amp}" in lines
-    assert lines[-2] == "+ {tpre+44*tbit} {amp}"
+    assert "+ {tpre+4.1*tbit} {amp}" in lines
+    assert lines[-2] == "+ {tpre+40*tbit} {amp}"
 
 
 def test_committed_source_is_current():
     committed = ROOT / "benches" / "decode_source.inc"
-    assert committed.read_text() == prbs.source_text(8, 32)
+    assert committed.read_text() == prbs.source_text(4, 32)
 
 
 @pytest.mark.parametrize("arguments", [["--preamble", "47", "--bits", "32"], ["--preamble", "48", "--bits", "0"]])
