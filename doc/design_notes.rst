@@ -455,6 +455,31 @@ Trapezoidal integration took 25 % fewer iterations, but it had stopped runs at
 a clock edge before (Runs stopped at a clock edge), and was not tried on the
 whole bench set.
 
+After these changes the decode runs took a third to a half of their time, and
+the clean-clone CI run of commit 9acdc5a took 1903 s, still over the 30 minutes
+aimed at. In that run the decode runs at 200 mV and 2 Mb/s took 639 to 822 s
+(405 s at h = 90 %), the 4 Mb/s runs 328 to 424 s, the envelope runs 567 to
+636 s and the run at 500 mV 939 s. The variant runs began 12 minutes in, once
+the last of the offset bench's 23 runs had started, and the run at 500 mV ended
+the sign-off 29 minutes in. The configurations now run side by side. Three more
+cuts were measured and not taken:
+
+- Trapezoidal integration at a truncation tolerance of 2 or 3 took 23 and 33 %
+  fewer time points than at 1, but read the largest pulse 8 % high and 6 % low
+  (table in Accuracy of the carrier step).
+- The same integration in the offset bench took 51 s against 64 s, and moved
+  the raw offset at tt from 1.41 to 1.55 mV and the trimmed one from 1.37 to
+  1.26 mV, which we did not want to trade without a reference.
+- The envelope bench with its levels settled at a twentieth of the carrier and
+  no step cap took 279 s against 451 s at tt, and read the gain 0.6 dB low.
+
+The sixteen carrier runs sum to about 10,300 s of run time in that CI and the
+offset, startup and loop runs to about 1,900 s, so even perfect packing on 8
+cores needs about 25 minutes for signoff/yelenv.toml, and the variant runs
+cannot start before every run at the corners has. Under 30 minutes in all
+therefore needs fewer carrier runs or fewer time points a microsecond of
+carrier at the same accuracy.
+
 Benches ran two OpenMP threads each
 -----------------------------------
 
@@ -574,6 +599,39 @@ decoded with no error, an eye of 0.93 bit, a pulse of 94.3 mV, a lobe of
 3.1 mV and a VB slope of -0.0001 mV/us. At 500 mV it gave an eye of 0.91 bit,
 a pulse of 297.6 mV and a lobe of 8.3 mV, under half the half window, against
 23.3 mV with the 32-bit preamble at 915 MHz, and a VB slope of -0.22 mV/us.
+
+The CI run of commit 9acdc5a, with 36 us of acquisition at 200 mV, 60 us at
+500 mV and 4 preamble bits at 915 MHz, gave these figures on the extracted core.
+VB's slope over the 915 MHz preamble was 0.015 to 0.030 mV/us at 200 mV and
+0.021 mV/us at 500 mV.
+
+==================  ===========  ==========  =========  =====  ==========
+Run                 Half window  Pulse (mV)  Lobe (mV)  Eye    Bit errors
+==================  ===========  ==========  =========  =====  ==========
+tt, 200 mV          32.0         94.9        3.1        0.93   0
+ss_cold, 200 mV     29.2         115.0       3.9        0.87   0
+ff_hot, 200 mV      34.9         76.6        2.5        0.92   0
+tt, 500 mV          32.0         294.4       8.2        0.91   0
+==================  ===========  ==========  =========  =====  ==========
+
+Every pulse is at least twice its half window and every lobe at most half of
+it, at 200 mV at each corner and at 500 mV at tt. The pulses at 200 mV are 7 to
+11 % smaller than in the CI run of commit c87cd2b (104.6, 129.8 and 82.5 mV),
+where the loop was still moving when the data began and Gear integrated the
+carrier. We have not separated the two.
+
+4 Mb/s after the settled start
+------------------------------
+
+The stretch row at 4 Mb/s and h = 25 % was met at every corner until the decode
+bench settled the loop before the data. In the CI run of commit 9acdc5a it
+missed 2, 1 and 2 bits at tt, ss_cold and ff_hot, with no error-free sampling
+range, while its pulses (71.2, 88.1 and 64.6 mV) stayed above twice the half
+window. A bit lasts 250 ns there, and the latency that the post script found
+was 221 to 250 ns, about the comparator's delay on the extracted core (267 to
+285 ns at 2 Mb/s). We have not looked into which bits fail or whether the
+integration method or the settled loop moved them, so the cause stays open. The
+row is a stretch row and gates nothing.
 
 Accuracy of the carrier step
 ----------------------------

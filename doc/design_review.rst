@@ -163,10 +163,10 @@ project's own, in the sign-off configuration, and judge the extracted core.
        against a 28.5 mV trip.
      - As C1: the loop's unity gain in reception fell from 64 to 25 kHz, and
        the lobe there is 14.9 mV against a 29.2 mV half window.
-     - decode_500mv at tt, which starts from the settled loop (design notes,
-       Acquisition at a lower carrier), and the runs from a settled start
-       outside CI at every corner (lobes of 8.5 to 11.1 mV, design notes,
-       Slow acquisition at 500 mV).
+     - decode_500mv at tt, which starts from the settled loop (lobe 8.2 mV in
+       the CI run of 9acdc5a, design notes, Acquisition at a lower carrier),
+       and the runs from a settled start outside CI at every corner (lobes of
+       8.5 to 11.1 mV, design notes, Slow acquisition at 500 mV).
    * - a
      - Deep modulation, h = 90 %, at 200 and 500 mV: a step from a run of
        zeros to a run of ones moves the pair's current several times over.

@@ -19,16 +19,16 @@ The detector is a common-source NMOS pair whose drains are tied, so the carrier'
 
 ## Results
 
-The extracted figures are from `signoff run` in the clean-clone CI run of commit c87cd2b (2026-12-24, `bash .ci/run` with an empty HOME), with yelenv_core simulated as extracted from its layout (capacitance only, parallel fingers merged) and yelenv_bias and the kit cells from their netlists, at the corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high passives) and ff_hot (ff, 1.98 V, 70 C, low passives). That run's spec/values.csv labels them "schematic", because yelenv_bias and the kit cells are not drawn. The schematic figures (in parentheses) are from `signoff sim` with --schematic: the decode bench of signoff/main_job/decode.toml, which holds the decode row alone, on the sources of c87cd2b, and the other benches of signoff/yelenv.toml on those of 64993c5, whose circuits and benches differ from c87cd2b only in the decode bench's print step and the thread count of each run. A blank means that no schematic run was made.
+The extracted figures are from `signoff run` in the clean-clone CI run of commit 9acdc5a (2026-12-24, `bash .ci/run` with an empty HOME), with yelenv_core simulated as extracted from its layout (capacitance only, parallel fingers merged) and yelenv_bias and the kit cells from their netlists, at the corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high passives) and ff_hot (ff, 1.98 V, 70 C, low passives). That run's spec/values.csv labels them "schematic", because yelenv_bias and the kit cells are not drawn. The schematic figures (in parentheses) are from `signoff sim` with --schematic. The decode bench ran from signoff/main_job/decode.toml, which holds the decode row alone, and the envelope bench from signoff/yelenv.toml, both on the sources of 7b6b74d, whose decode bench sends 8 preamble bits at 915 MHz after 60 us of acquisition where 9acdc5a sends 4 after 36 us at 200 mV. The other benches ran on the sources of 64993c5, whose circuits and those benches are the same as in 9acdc5a apart from the thread count of each run. A blank means that no schematic run was made.
 
 Each cell gives the extracted figure, then the schematic one in parentheses.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
 | decode_tt, decode: bit errors, 32-bit PRBS7, 2 Mb/s, h = 20 %, 200 mV | 0 | 0 (0) | 0 (0) | 0 (0) | met |
-| supply_current (carrier on, IREF included) | at most 7 uA | 3.65 uA (3.31 uA) | | | met at tt, where the row applies |
-| gain: conversion gain, h = 10 %, 200 mV, 1 MHz | at least -6 dB | 19.8 dB (20.2 dB) | 21.4 dB (21.8 dB) | 18.0 dB (18.4 dB) | met |
-| iav_hold: IAV at 50 and 500 mV against 200 mV | at most 15 % | 2.79 % (2.88 %) | 3.92 % (3.90 %) | 2.53 % (2.65 %) | met |
+| supply_current (carrier on, IREF included) | at most 7 uA | 3.59 uA (3.26 uA) | | | met at tt, where the row applies |
+| gain: conversion gain, h = 10 %, 200 mV, 1 MHz | at least -6 dB | 19.8 dB (20.2 dB) | 21.4 dB (21.9 dB) | 18.0 dB (18.4 dB) | met |
+| iav_hold: IAV at 50 and 500 mV against 200 mV | at most 15 % | 3.13 % (3.43 %) | 3.98 % (3.82 %) | 3.13 % (3.02 %) | met |
 | loop_phase_margin, worse of reception and CAL | at least 55 deg | 80.1 deg (81.8 deg) | 80.7 deg (81.9 deg) | 81.1 deg (83.1 deg) | met |
 | loop_dc_gain | at least 36 dB | 42.1 dB (42.1 dB) | 42.3 dB (42.3 dB) | 41.4 dB (41.3 dB) | met |
 | ready_time: EN to READY and VB settled | at most 80 us | 45.2 us (43.1 us) | 43.5 us (41.3 us) | 46.6 us (43.7 us) | met |
@@ -38,25 +38,25 @@ Each cell gives the extracted figure, then the schematic one in parentheses.
 | logic_bench, logic_reset | 0 | 0, 0 | | | met |
 | model_gain, model_iav_hold | 1.5 dB, 15 % | | | | not built, open |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | | | | not built, open |
-| decode_h10 (stretch): h = 10 % | 0 | 9 | 0 | 13 | stretch, missed at tt and ff_hot |
-| decode_4mbps (stretch): 4 Mb/s, h = 25 % | 0 | 0 | 0 | 0 | stretch, met |
+| decode_h10 (stretch): h = 10 % | 0 | 13 | 0 | 13 | stretch, missed at tt and ff_hot |
+| decode_4mbps (stretch): 4 Mb/s, h = 25 % | 0 | 2 | 1 | 2 | stretch, missed at every corner |
 
 Rows of the project's own, from the same runs:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| decode_preamble: errors over the later half of the preamble | 0 | 0 (0) | 0 (0) | 0 (0) |
-| decode_eye: error-free sampling range | at least 0.5 bit | 0.94 (0.97) | 0.83 (0.90) | 0.93 (0.98) |
+| decode_preamble: errors over the later 2 of the 4 preamble bits at 915 MHz | 0 | 0 (0) | 0 (0) | 0 (0) |
+| decode_eye: error-free sampling range | at least 0.5 bit | 0.93 (0.97) | 0.87 (0.91) | 0.92 (0.98) |
 | decode_500mv: 500 mV, h = 20 % | 0 | 0 | | |
 | decode_deep, decode_deep_500mv: h = 90 % at 200 and 500 mV | 0 | 0, 0 | | |
 | decode_supply: VDD behind 20 ohm, 10 mV step, 3 mV ripple | 0 | 0 | | |
 | core_iav (signoff/core.toml, extracted core alone) | 1.275 to 1.725 uA | 1.55 uA | 1.50 uA | 1.59 uA |
 
-The decode bench's pulse, lobe and latency at the three corners were 104.6, 129.8 and 82.5 mV, 4.2, 5.4 and 2.9 mV, and 256, 273 and 270 ns on the extracted core, against 100.7, 123.9 and 81.9 mV, 3.2, 4.6 and 2.6 mV, and 129, 134 and 132 ns on the schematic. The comparator is slower on the extracted core, whose comparator nodes carry more wiring than the schematic (design notes, Extracted wire loads against the estimates). At 500 mV and tt the lobe inside a run was 23.3 mV on the extracted core (decode_500mv run), 0.73 of the 32 mV half window and over the aim of a half, with every bit right; the pulse there was 376.7 mV. The loop is still acquiring there when the data begin, since VB must fall by about 145 mV at the tail's slew rate. Held at the '1' level for 30 us before the preamble, runs outside CI on the same deck gave lobes of 8.5, 11.1 and 6.3 mV at tt, ss_cold and ff_hot, under half the half window at each (design notes, Slow acquisition at 500 mV). At h = 90 % and 500 mV the lobe was 35.9 mV and the eye 0.81 bit, with every bit right.
+The decode bench's pulse, lobe and latency at the three corners were 94.9, 115.0 and 76.6 mV, 3.1, 3.9 and 2.5 mV, and 267, 282 and 285 ns on the extracted core. The comparator is slower on the extracted core than on the schematic (128 to 134 ns), since its nodes carry more wiring (design notes, Extracted wire loads against the estimates). The loop now settles on the carrier before the data (design notes, Acquisition at a lower carrier): VB moved by 0.015 to 0.030 mV/us over the 915 MHz preamble. At 500 mV and tt the lobe inside a run was 8.2 mV, a quarter of the 32 mV half window, with a pulse of 294.4 mV, an eye of 0.91 bit and every bit right. At h = 90 % and 500 mV the lobe was 18.9 mV and the eye 0.82 bit, and at h = 90 % and 200 mV 9.0 mV and 0.88 bit, both with every bit right. The 4 Mb/s stretch row, met in the runs before, now misses one or two bits at each corner with no error-free sampling range. At 4 Mb/s a bit lasts 250 ns, about the comparator's latency on the extracted core (221 to 250 ns in these runs), and we have not looked further into it.
 
-signoff/core.toml passed whole in that run: zero errors in KLayout's deck and in Magic, an LVS match, the core_iav row, and its planted layout fault caught by LVS. In signoff/yelenv.toml both planted faults were caught, and every unmet row is on the list of open items (SIGNOFF OPEN). At tt the decode bench also gives the smallest edge pulse of VO - VAV (104.6 mV against a half window of 32 mV), its largest lobe inside a run (4.2 mV) and a latency of 256 ns.
+signoff/core.toml passed whole in that run: zero errors in KLayout's deck and in Magic, an LVS match, the core_iav row, and its planted layout fault caught by LVS. In signoff/yelenv.toml both planted faults were caught, and every unmet row is on the list of open items (SIGNOFF OPEN). At tt the decode bench also gives the smallest edge pulse of VO - VAV (94.9 mV against a half window of 32 mV), its largest lobe inside a run (3.1 mV) and a latency of 267 ns.
 
-The plot is the decode run at tt of that CI run (extracted core), drawn by yelenv.plot_decode as `make decode-tt` draws its own run: the carrier envelope with the preamble and the data, VO - VAV averaged over a carrier period, and DOUT against the bits sent.
+The plot is the decode run at tt of that CI run (extracted core), drawn by yelenv.plot_decode as `make decode-tt` draws its own run: the carrier envelope with the preamble and the data, VO - VAV averaged over a carrier period, and DOUT against the bits sent. The record starts 1 us before the switch to 915 MHz, and over that first microsecond the average over a 915 MHz period still carries the ripple of the 45.75 MHz carrier.
 
 ![decode at tt](doc/decode_tt.png)
 
@@ -119,6 +119,6 @@ benches/decode_source.inc is generated by `python3 -m yelenv.prbs --preamble 4 -
 
 ## Simulation cost
 
-The benches with the carrier are the cost. Every bench runs ngspice on one thread, since signoff runs eight benches side by side and ngspice's default of two OpenMP threads a run put sixteen spinning threads on eight cores (design notes, Benches ran two OpenMP threads each). The decode bench steps its carrier-off calibration at up to 10 ns, and with the carrier on the truncation error holds the step near 100 ps. yelenv.reduce_extracted cuts the extracted core from 299 transistors to 88 instances (design notes, A merged netlist for the extracted core), and the configuration selects the KLU solver. On one thread of an otherwise idle machine the decode bench takes about 24 s for each microsecond of carrier at 200 mV (a deck with 4 us of carrier took 150 s, 53 s of it the calibration at the earlier print step of 1 ns), and about 1.5 times that at 500 mV, where the step is shorter. With eight such runs side by side each took 1.1 to 1.4 times as long as alone.
+The benches with the carrier are the cost. Every bench runs ngspice on one thread, since signoff runs eight benches side by side and ngspice's default of two OpenMP threads a run put sixteen spinning threads on eight cores (design notes, Benches ran two OpenMP threads each). The decode bench steps its carrier-off calibration at up to 10 ns, then lets the loop settle on a carrier of 45.75 MHz, a twentieth of 915 MHz, for 36 us (60 us at 500 mV), and only then runs 4 preamble bits and the 32 data bits at 915 MHz (design notes, Acquisition at a lower carrier). It integrates trapezoidally with no step cap, and the truncation error holds the step near 155 ps at 915 MHz and 2.6 ns at 45.75 MHz (design notes, Accuracy of the carrier step). The envelope bench integrates trapezoidally at a 200 ps cap. yelenv.reduce_extracted cuts the extracted core from 299 transistors to 88 instances (design notes, A merged netlist for the extracted core), and the configuration selects the KLU solver. On the extracted top at tt a short decode deck (calibration and 6 us of carrier at 915 MHz, no step cap) took 68,862 time points and 212,418 Newton iterations in 121 s of one thread with other simulations on the machine, 1.8 ms a time point and 0.57 ms an iteration.
 
-The clean-clone CI run quoted above (`bash .ci/run` with an empty HOME, from install to the list of open items) took 3220 s (54 minutes) on 8 cores, over the 30 minutes aimed at. Its sixteen carrier runs make most of it: the decode bench at three corners, the two stretch rows at three corners each, the four review cases at tt and the envelope bench at three corners. The decode runs at 200 mV took 1114 to 1275 s, the 4 Mb/s runs 556 to 719 s, the envelope runs 860 to 938 s and the decode run at 500 mV 1803 s. signoff starts the runs of the stretch rows and review cases only after every run at the corners themselves, including the 23 of the offset bench, so the two runs at 500 mV start about 20 minutes in and end the sign-off. Design notes, CI time with sixteen carrier runs and Accuracy of the carrier step, give the cuts that were measured and not taken.
+The clean-clone CI run quoted above (`bash .ci/run` with an empty HOME, from install to the list of open items) took 1903 s (32 minutes) on 8 cores, still over the 30 minutes aimed at, against 3220 s before these benches changed. Its sixteen carrier runs make most of it: the decode bench at three corners, the two stretch rows at three corners each, the four review cases at tt and the envelope bench at three corners. The decode runs at 200 mV and 2 Mb/s took 639 to 822 s (405 s at h = 90 %), the 4 Mb/s runs 328 to 424 s, the envelope runs 567 to 636 s and the decode run at 500 mV 939 s. signoff starts the runs of the stretch rows and review cases only after every run at the corners themselves has started, the 23 of the offset bench among them, which was 12 minutes in, and the run at 500 mV ended the sign-off 29 minutes in. Design notes, CI time with sixteen carrier runs, gives what was measured.
