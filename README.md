@@ -52,7 +52,7 @@ Rows of the project's own, from the same runs:
 | decode_supply: VDD behind 20 ohm, 10 mV step, 3 mV ripple | 0 | 0 | | |
 | core_iav (signoff/core.toml, extracted core alone) | 1.275 to 1.725 uA | 1.55 uA | 1.50 uA | 1.59 uA |
 
-The decode bench's pulse, lobe and latency at the three corners were 94.9, 115.0 and 76.6 mV, 3.1, 3.9 and 2.5 mV, and 267, 282 and 285 ns on the extracted core. The comparator is slower on the extracted core than on the schematic (128 to 134 ns), since its nodes carry more wiring (design notes, Extracted wire loads against the estimates). The loop now settles on the carrier before the data (design notes, Acquisition at a lower carrier): VB moved by 0.015 to 0.030 mV/us over the 915 MHz preamble. At 500 mV and tt the lobe inside a run was 8.2 mV, a quarter of the 32 mV half window, with a pulse of 294.4 mV, an eye of 0.91 bit and every bit right. At h = 90 % and 500 mV the lobe was 18.9 mV and the eye 0.82 bit, and at h = 90 % and 200 mV 9.0 mV and 0.88 bit, both with every bit right. The 4 Mb/s stretch row, met in the runs before, now misses one or two bits at each corner with no error-free sampling range. At 4 Mb/s a bit lasts 250 ns, about the comparator's latency on the extracted core (221 to 250 ns in these runs), and we have not looked further into it.
+The decode bench's pulse, lobe and latency at the three corners were 94.9, 115.0 and 76.6 mV, 3.1, 3.9 and 2.5 mV, and 267, 282 and 285 ns on the extracted core. The comparator is slower on the extracted core than on the schematic (128 to 134 ns), since its nodes carry more wiring (design notes, Extracted wire loads against the estimates). The loop now settles on the carrier before the data (design notes, Acquisition at a lower carrier): VB moved by 0.015 to 0.030 mV/us over the 915 MHz preamble. At 500 mV and tt the lobe inside a run was 8.2 mV, a quarter of the 32 mV half window, with a pulse of 294.4 mV, an eye of 0.91 bit and every bit right. At h = 90 % and 500 mV the lobe was 18.9 mV and the eye 0.82 bit, and at h = 90 % and 200 mV 9.0 mV and 0.88 bit, both with every bit right. The 4 Mb/s stretch row, met in the runs before, now misses one or two bits at each corner with no error-free sampling range. At 4 Mb/s a bit lasts 250 ns, about the comparator's latency on the extracted core (221 to 250 ns in these runs), and single bits come out stretched or lost (design notes, 4 Mb/s after the settled start).
 
 signoff/core.toml passed whole in that run: zero errors in KLayout's deck and in Magic, an LVS match, the core_iav row, and its planted layout fault caught by LVS. In signoff/yelenv.toml both planted faults were caught, and every unmet row is on the list of open items (SIGNOFF OPEN). At tt the decode bench also gives the smallest edge pulse of VO - VAV (94.9 mV against a half window of 32 mV), its largest lobe inside a run (3.1 mV) and a latency of 267 ns.
 
