@@ -630,9 +630,9 @@ range, while its pulses (71.2, 88.1 and 64.6 mV) stayed above twice the half
 window. A bit lasts 250 ns there, and the latency that the post script found
 was 221 to 250 ns, about the comparator's delay on the extracted core (267 to
 285 ns at 2 Mb/s). The record at tt shows single bits coming out stretched or
-lost. The lone '1' at data bit 13 held DOUT high from 13.9 to 15.5 bits, and of
-the single bits at 26, 27 and 28 DOUT followed none (it rose at 25.9 and fell
-only at 29.3). So the comparator cannot follow single 250 ns bits on the
+lost. The lone '1' at data bit 13 held DOUT high from 13.9 to 15.5 bits, and
+after the lone '1' at bit 25 DOUT missed the lone '0' at bit 26 (it rose at
+25.9 bits and fell only at 29.3). So the comparator cannot follow single 250 ns bits on the
 extracted core. We have not found why the runs before passed, with the loop
 still moving and Gear integration. The row is a stretch row and gates nothing.
 
