@@ -40,9 +40,9 @@ rvclk clks clk 1k
 
 * acquisition: the alternating preamble from tcarrier to tpre on a carrier of facquire
 * After a 500 mV carrier starts, VB falls by about 135 mV and comes within 1 mV of its settled
-* value in about 50 us, and at 200 mV it is within 0.1 mV after 35 us. A twentieth of the carrier frequency takes about a seventeenth of the time
-* points of 915 MHz, and VB runs on across the switch with no step (design notes, Acquisition at a
-* lower carrier).
+* value in about 50 us, and at 200 mV it is within 0.1 mV after 35 us. A twentieth of the carrier
+* frequency takes about a seventeenth of the time points of 915 MHz, and VB runs on across the
+* switch with no step (design notes, Acquisition at a lower carrier).
 vacq acq 0 pulse({amp*(1-h)} {amp} {tcarrier} {0.1*tbit} {0.1*tbit} {0.9*tbit} {2*tbit} {tacquire/(2*tbit)})
 von on 0 pwl(0 0 {tcarrier} 0 {tcarrier+0.1*tbit} 1)
 

@@ -455,7 +455,8 @@ Trapezoidal integration took 25 % fewer iterations, but it had stopped runs at
 a clock edge before (Runs stopped at a clock edge), and was not tried on the
 whole bench set.
 
-After these changes the decode runs took a third to a half of their time, and
+After these changes the decode runs at the corners took about half to two
+thirds of their earlier time, and
 the clean-clone CI run of commit 9acdc5a took 1903 s, still over the 30 minutes
 aimed at. In that run the decode runs at 200 mV and 2 Mb/s took 639 to 822 s
 (405 s at h = 90 %), the 4 Mb/s runs 328 to 424 s, the envelope runs 567 to
@@ -632,8 +633,8 @@ was 221 to 250 ns, about the comparator's delay on the extracted core (267 to
 285 ns at 2 Mb/s). The record at tt shows single bits coming out stretched or
 lost. The lone '1' at data bit 13 held DOUT high from 13.9 to 15.5 bits, and
 after the lone '1' at bit 25 DOUT missed the lone '0' at bit 26 (it rose at
-25.9 bits and fell only at 29.3). So the comparator cannot follow single 250 ns bits on the
-extracted core. We have not found why the runs before passed, with the loop
+25.9 bits and fell only at 29.3). So the comparator cannot follow single 250 ns
+bits on the extracted core. We have not found why the runs before passed, with the loop
 still moving and Gear integration. The row is a stretch row and gates nothing.
 
 Accuracy of the carrier step
@@ -668,6 +669,11 @@ calibration and 6 us of carrier took 212,418 Newton iterations instead of
 278,162. A cap still holds over the whole run and would give the carrier-off
 calibration many times its time points (a 200 ps cap made that short deck
 three times as long), so the decode bench has none.
+
+Our first trapezoidal runs of that short deck still integrated with Gear:
+ngspice keeps the first method on a single .option line, so "method=gear klu
+method=trap" stays Gear. A later .option line of its own does override the
+configuration's, which is how the decode and envelope decks set it.
 
 The envelope bench reads the swing at 50 mV as well as at 200 mV, and there the
 truncation error alone is not enough. A run at tt with trapezoidal integration,
