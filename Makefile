@@ -6,11 +6,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all check test signoff decode-tt lock sources
 
-all: cosim tables gds extracted
+all: cosim tables gds extracted model
 
 include mk/logic.mk
 include mk/tables.mk
 include mk/layout.mk
+include mk/model.mk
+include mk/flow.mk
 
 # Committed generated source: it must equal what its generator writes now.
 sources:

@@ -74,6 +74,9 @@ meas ac ugf_rx when tx_db=0
 meas ac ugf_cal when tc_db=0
 meas ac phase_rx find tx_deg when tx_db=0
 meas ac phase_cal find tc_deg when tc_db=0
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat tx_db tx_deg tc_db tc_deg
 
 let pm_rx_deg = 180+phase_rx
 let pm_cal_deg = 180+phase_cal

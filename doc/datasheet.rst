@@ -1,0 +1,273 @@
+yelenv datasheet
+================
+
+yelenv is a self-calibrating ASK detector for the receive path of a batteryless
+UHF RFID tag, on SKY130. It takes a 915 MHz carrier from the tag's matching
+network and recovers data at 2 Mb/s down to a modulation index of 20 %, drawing
+a few microamps from one supply. Each time it is enabled it trims its own
+comparator offset.
+
+Operation
+---------
+
+The carrier reaches the gates of an NMOS pair (M1 and M2) through on-chip
+coupling capacitors, and resistors set their DC level to the gate bias VB. The
+drains of the pair are tied, so the carrier's fundamental cancels and its
+even-order term rectifies. The pair's average current IAV therefore grows with
+the carrier. A diode-connected PMOS (M3) loads the drains at VO, with its gate
+on VAV, which RM and CM filter from VO.
+
+An error amplifier holds VAV at VREF, the gate voltage of a PMOS diode that
+carries the host's reference current IREF, by moving VB. M3 and that diode form
+a mirror through the loop, so IAV stays at 15 IREF whatever the carrier does.
+When the carrier grows, the loop lowers VB. This adaptive bias is what keeps the
+detector in its operating point from 50 to 500 mV of carrier.
+
+RM carries no DC current, so the comparator input VO - VAV is a high-pass of
+the envelope current. The comparator sees a pulse at each edge of the envelope,
+and its hysteresis holds the level between edges. It is a current-regenerative
+Schmitt trigger with a 5-bit binary current trim DAC on its input pair. DOUT is
+high for the larger carrier.
+
+When EN rises, the calibration logic (yelenv_cal) asserts CAL. CAL bypasses the
+hysteresis, shorts VO to VAV so that the comparator sees zero input, and boosts
+the error amplifier's tail so that VB settles quickly from 0 V. After 24 clock
+cycles for the loop to settle, a successive-approximation search sets the five
+trim bits on the comparator's decisions, three cycles a bit. CAL then falls,
+READY rises and DOUT follows the data. READY rises 42 cycles after EN, or 27
+with CAL_EN low, which keeps the mid-scale code (16). DOUT is held low until
+READY rises.
+
+Only EN low clears the calibration logic, so EN must be low until the supply is
+up. A part that wakes with EN high ends in reception, but with a trim code that
+was never searched.
+
+The plot shows the whole circuit decoding at tt, from the decode bench of the
+clean-clone CI run of commit 9acdc5a (extracted core), drawn by
+yelenv.plot_decode. It gives the carrier envelope with the preamble and the
+data, VO - VAV averaged over a carrier period, and DOUT against the bits sent.
+
+.. image:: decode_tt.png
+   :width: 100%
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 12 73
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V, ground
+   * - RFP, RFN
+     - input
+     - carrier from the matching network, AC coupled on chip
+   * - IREF
+     - input
+     - 100 nA drawn out of the block by the host's bias generator
+   * - EN
+     - input
+     - high enables. Low clamps VB and the NMOS bias line NB, turns off the
+       error amplifier's tail, holds DOUT low and resets the logic
+   * - CAL_EN
+     - input
+     - high runs the offset search after each enable. Low keeps the
+       mid-scale code (16)
+   * - CLK
+     - input
+     - 1 MHz calibration clock
+   * - DOUT
+     - output
+     - recovered data, high for the larger carrier. Low until READY rises
+   * - READY
+     - output
+     - calibration done
+   * - VO, VAV, GNDRF
+     - analog test
+     - detector output, its average, and the input pair's source return
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Condition
+     - Range
+   * - Supply (VDD)
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -20 to 70 C
+   * - Carrier frequency
+     - 915 MHz, from a 200 ohm differential source
+   * - Carrier peak, differential, over which the bias holds
+     - 50 to 500 mV
+   * - Carrier peak, differential, over which data decode
+     - 150 to 500 mV (see Decoding range)
+   * - Data rate and modulation index
+     - 2 Mb/s, h of 20 % or more
+   * - Reference current (IREF)
+     - 100 nA, drawn out of IREF by the host
+   * - Calibration clock (CLK)
+     - 1 MHz
+
+Results
+-------
+
+Every figure is judged by the sign-off command against the specification's
+limits, or against the project's own rows for the decode bench. The rows are
+simulated at three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 42
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - -20 C
+     - high
+   * - ff_hot
+     - ff
+     - 1.98 V
+     - 70 C
+     - low
+
+yelenv_core is simulated as extracted from its layout (capacitance only), and
+yelenv_bias and the kit cells from their netlists. The schematic figure is
+given in parentheses where a run with the schematic core was made. Rows with
+mismatch take 20 samples at tt. A blank cell means that the row does not apply
+at that corner. A stretch row gates nothing, and a reported row has no limit.
+A row that is not met and is on the list of open items is marked open.
+
+The table is generated by yelenv.results from the values that the sign-off run
+leaves, and its first sentence names that run.
+
+.. include:: results.rst
+
+Decoding range
+--------------
+
+The bias loop holds IAV from 50 to 500 mV, but the comparator needs an edge
+pulse larger than its half window, and the pulse falls with the carrier. We
+ran short decks of core and bias outside CI (schematic with the estimated wire
+loads, carrier at 91.5 MHz, CAL low, mid-scale code, h = 20 %). They decoded
+every bit down to 125 mV at tt and ss_cold and down to 150 mV at ff_hot, and
+failed at 100 mV at every corner, where the pulse at tt was 32 mV against a
+half window of 32 mV (design notes, Decoding range).
+
+At the top of the range, the decode bench at 500 mV and tt decoded every bit on
+the extracted core in the clean-clone CI run of commit 9acdc5a, with an eye of
+0.91 bit. The decode deck of the CI run of commit c87cd2b, run once outside CI
+at each corner with the loop settled before the preamble, decoded every bit at
+500 mV on the extracted core (design notes, Slow acquisition at 500 mV).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Corner
+     - Lowest carrier decoded, short decks
+     - At 500 mV, settled start, run of c87cd2b
+   * - tt
+     - 125 mV
+     - no error, eye 0.90 bit
+   * - ss_cold
+     - 125 mV
+     - no error, eye 0.76 bit
+   * - ff_hot
+     - 150 mV
+     - no error, eye 0.94 bit
+
+The decoding range is therefore 150 to 500 mV over the corners.
+
+Gain and average current against carrier
+----------------------------------------
+
+This plot will show the conversion gain and IAV against carrier peak for
+several modulation indexes, from the Verilog-A model's sweep at each corner.
+
+Loop gain
+---------
+
+The plot gives the bias loop gain with the carrier off at tt, in reception
+(CAL low) and with CAL high. It comes from the loop bench of the sign-off run that the results
+table names, drawn by yelenv.plot_loop, and the plot's title names that run.
+The dots mark the unity-gain frequency, where the phase margin is read.
+
+.. image:: loop_bode.png
+
+Offset before and after trim
+----------------------------
+
+The plot gives the comparator offset of each mismatch sample at tt, before
+trim (signed, at the mid-scale code) and after the search (magnitude, at the
+centre of the hysteresis window). It comes from the offset bench's sample runs of the
+sign-off run that the results table names, drawn by yelenv.plot_offset, and
+the plot's title names that run. The dashed lines are the specification's
+limit of 2 mV. The three attempts to bring every sample under it are recorded
+in the design notes (Three attempts on the offset after trim).
+
+.. image:: offset_samples.png
+
+Bit error map
+-------------
+
+This map will give the errors over 2000 bits against modulation index and
+carrier amplitude, from the model's make target.
+
+Noise
+-----
+
+This section will give the noise at the comparator input in reception and with
+CAL high, estimated from .noise on the noise bench, since ngspice has no
+periodic noise analysis.
+
+Layout
+------
+
+yelenv_core is a block of 91.8 by 136.5 um. The comparator and its trim DAC sit
+at the bottom left, with the DAC's 32 units in a 4 by 8 array inside a ring of
+dummies. A channel of metal-1 tracks above them joins the parts and carries the
+ports to the left edge. The detector, the error amplifier and the reference sit
+above the channel, with M1 and M2 in common centroid. The picture is drawn by
+``make layout-png`` from the GDS that the layout script writes.
+
+.. image:: yelenv_core_layout.png
+   :width: 60%
+
+Making the table and plots
+--------------------------
+
+The commands below are run from the project's root after ``signoff run
+signoff/yelenv.toml``, which leaves its figures in build/signoff/yelenv/spec.
+The run label is written into the table and the plot titles.
+
+.. code-block:: sh
+
+   python3 -m yelenv.results build/signoff/yelenv/spec/values.csv \
+       --run "RUN" --pending signoff/pending \
+       --rst doc/results.rst --markdown doc/results.md
+   python3 -m yelenv.plot_loop build/signoff/yelenv/spec/loop/tt doc/loop_bode.png \
+       --title "Bias loop gain at tt, RUN"
+   python3 -m yelenv.plot_offset build/signoff/yelenv doc/offset_samples.png \
+       --title "Comparator offset at tt, RUN"
+
+A schematic run (``signoff sim signoff/yelenv.toml BENCH ... --schematic``)
+adds its figures in parentheses through ``--schematic`` and
+``--schematic-run``.
