@@ -696,3 +696,138 @@ The gains agree within 0.06 dB. The pair's current at 500 mV reads 0.6 %
 high at the 200 ps cap, so iav_dev_pct is overstated by about half a point,
 against a limit of 15 %. The reference run took 1439 s of one core, three
 times the bench's run.
+
+The model bench's transistor run
+--------------------------------
+
+The model bench runs the transistors once under the gain condition (h = 10 %,
+200 mV, 1 MHz) and settles the loop on a carrier of a twentieth of 915 MHz, as
+the decode bench does, before 5.7 us at 915 MHz. Our first deck had no step
+cap and the default truncation tolerance. Without an XSPICE device in the deck
+ngspice keeps its default trtol of 7, and the run stepped at its 10 ns print
+step straight through the 915 MHz carrier, 776 points for 5 us. With
+trtol = 1, as under XSPICE, the step held at the carrier, but the swing read
+0.55 dB low at tt (19.23 dB against 19.77 dB with a 200 ps cap, the envelope
+bench's setting). The same deck capped at 200 ps gives 19.77 dB, within
+0.03 dB of the envelope bench's 19.8 dB, in 55 s of one core instead of 33 s.
+The deck now has the cap over the whole run, as the envelope bench has.
+
+A command bench gets the device models and our cells from $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, but not the kit's standard cells that plain decks get, so the
+first block deck stopped at the kit buffer on DOUTA. yelenv.model includes
+sky130_fd_sc_hd from $PDK_ROOT beside them.
+
+Fitting the model to the block runs
+-----------------------------------
+
+The pair's rectified current in weak inversion is the modified Bessel
+function I0 of the gate amplitude over n UT. It did not hold along the loop's
+trajectory. With VB forced at its no-carrier value the current grew 17 times
+from 0 to 500 mV, and 63 times with VB 200 mV lower (tt), because the carrier's
+peaks take the gates into moderate inversion. The model now averages the EKV
+drain current, ln(1 + exp((VG - VT) / 2nUT)) squared, over one carrier period
+at twelve points. It reduces to the Bessel form in weak inversion and fits the
+DC sweep and the carrier runs of the extracted core within 4 % at tt and 7 % at
+ss_cold.
+
+Our first carrier runs held each level for 150 ns and averaged its last 50 ns.
+At the lowest VB the points scattered by up to 20 % about the fit, because the
+gates' DC level moves with the carrier level and settles through RB and CB on
+about 55 ns. Each level now lasts 300 ns and is averaged over its last 100 ns.
+
+The load's EKV fit over VAV +-150 mV missed by up to 10 % at the ends and gave
+gm3 6 % high at the operating point. Fitted over +-50 mV, where VAV stays over
+the whole carrier range, it holds within 0.3 %.
+
+The model's gain then read 0.7 to 1.1 dB above the transistors' (20.7 against
+19.8 dB at tt). The pair was not the cause: its current step between 180 and
+200 mV at the settled VB is within 2.7 % of a transistor run at the same VB,
+and it follows an envelope step within a carrier period. The load was. With VB
+held and a 1 MHz square current of 0.2 uA peak to peak drawn from VO, the
+transistors swung 85.8 mV and the model 92.2 mV, and VO's impedance from 10 kHz
+to 100 MHz differed by up to 15 %. Two things were wrong. The model put the
+output conductance of the pair and M3 between VO and VAV, in parallel with RM,
+where it belongs between VO and ground. With it moved there, the impedance
+still peaked 5 % high near 1.5 MHz, because RM, the output conductance, CM and
+VO's capacitance taken one by one (at DC, or from the imaginary part at 1 MHz)
+do not make the best small-signal network together. The model bench now runs
+an AC block run of the load (VB held, a test current into VO), keeps RM at its
+DC value and gm3 from the load's law, and fits the output conductance, CM and
+VO's capacitance to VO's impedance over the band (within 2 %). The square test
+then swings 86.5 mV in the model, and the gain error is 0.24, 0.31 and 0.23 dB
+at tt, ss_cold and ff_hot (model bench, run by signoff sim while it was being
+written, on the extracted core).
+
+The model's pair and M3 also leave saturation as VO nears a rail, with the
+weak-inversion factor 1 - exp(-VDS/UT). Without it the BER map's deep
+modulation at 500 mV drove VO below ground in the model.
+
+Where the model and the transistors disagree
+--------------------------------------------
+
+At tt the model's decode of the first 32 data bits gives a smallest pulse of
+100.5 mV and a largest lobe of 2.9 mV at 200 mV and h = 20 %, against 94.9 and
+3.1 mV on the transistors (decode bench, clean-clone CI of 9acdc5a), and a
+pulse of 288.9 mV at 500 mV against 294.4 mV. Its lobes grow faster than the
+transistors' with the signal: 14.7 against 8.2 mV at 500 mV and h = 20 %,
+15.8 against 9.0 mV at 200 mV and h = 90 %, and 123 against 18.9 mV at 500 mV
+and h = 90 %, where the model misses 309 of 2000 bits and the transistors
+decode every one of their 32. There VO - VAV swings by more than 300 mV either way
+in the model, and its lobe flips DOUT inside the runs.
+We have not found which part of the large-signal behaviour (VO's clamping, the
+pair's current at gate peaks well into strong inversion, or the error
+amplifier's slewing) the model gets wrong, so the BER map is pessimistic at
+deep modulation and high carrier, and says so.
+
+A fault that moves the model
+----------------------------
+
+RM drawn at half its length lowers the transistors' gain by 6 dB, but the
+model takes RM from its own block run, so its gain falls by the same amount
+and no row of the model can catch it. The planted fault is instead the error
+amplifier's input pair drawn at the kit's minimum length. At L = 0.18 the
+amplifier's own gain fell from about 40 dB to 25, 27 and 22 dB at tt, ss_cold
+and ff_hot, and the model's IAV moved by 13.4, 11.9 and 16.7 % over 50 to
+500 mV, so only ff_hot went over the specification's 15 %, by a thin margin.
+At L = 0.15, the planted fault, the amplifier's gain is 17, 20 and 14 dB and
+the model's IAV moves by 31, 26 and 42 %, so the fault is caught at every
+corner. Its layout still matches its schematic.
+
+Noise bench traps
+-----------------
+
+ngspice refuses .noise under KLU, which the configuration selects for every
+simulation. The noise deck returns to Sparse 1.3 on an .option line of its own,
+which comes after the configuration's and wins. A save line of chosen nodes
+gave "no data saved for Noise analysis" and ran nothing, so the deck saves
+everything. meas does not read noise plots, and the plot numbers run on across
+analysis types, so the deck keeps the name of each plot as it is made. The
+per-device summary of .noise keeps only every Nth point of the spectrum while
+its integral uses every point, so it was used only to list the contributors.
+
+The noise at VO - VAV in reception is 0.80 to 0.82 mV rms over 1 kHz to
+100 MHz at the three corners (extracted core), against the plan's budget of
+1.5 mV. The pair's shot noise gives 56 % of the power, RB 25 %, M3 14 % and RM
+3.5 %. With CAL high it is 0.04 to 0.07 mV, almost all the transmission gate's
+own thermal noise, which lies mostly above the comparator's bandwidth. These
+are estimates from .noise about the settled operating point, since the circuit
+is clocked and ngspice has no periodic noise analysis. For the bit error map
+the model adds a held gaussian source at the comparator input with that rms
+and a sample time of 1/(2 ENBW) (about 160 ns at tt). The real spectrum is a
+band-pass (-3 dB at 0.40 and 2.66 MHz at tt), so the held white source
+overstates the density 2.5 times at 100 kHz.
+
+Flow of the calibration logic
+-----------------------------
+
+The stock flow takes ABC's timing target from a literal period in the SDC, and
+ours is a Tcl variable, so synthesis first ran with no target. flow/config.mk
+now gives ABC_CLOCK_PERIOD_IN_PS, and the netlist did not change (1238.7 um2).
+KLayout and Qt write into HOME, which CI leaves empty, so the flow script gives
+the flow a HOME and runtime folder of its own under build/flow. This OpenROAD
+has no -corner option on report_worst_slack, and the flow's metrics give only
+the worse of the two corners, so the script checks the final log for the slow
+and fast Liberty reads before it takes the slacks. The setup slack (18.6 ns)
+is set by our own 20 ns bound on the asynchronous inputs' paths to their first
+flop, and the hold slack (0.10 ns) by the flow's hold margin, for which it added
+16 hold buffers.

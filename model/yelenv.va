@@ -23,6 +23,7 @@ module yelenv_detector(env, cal, noise, vo, vav, vb, gndrf, state, dout);
     parameter real load_n = 1.4 from (0:inf);
     parameter real rm = 400e3 from (0:inf);
     parameter real gout = 0.5e-6 from [0:inf);
+    parameter real vo_ref = 1.0;
     parameter real cm = 4.4e-12 from (0:inf);
     parameter real cvo = 0.1e-12 from (0:inf);
     parameter real rshort = 5e3 from (0:inf);
@@ -58,13 +59,15 @@ module yelenv_detector(env, cal, noise, vo, vav, vb, gndrf, state, dout);
             x = (vg - pair_vt) / (2 * pair_n * ut);
             ipair = ipair + pair_ispec * pow(max(x, 0) + ln(1 + exp(-abs(x))), 2) / 12;
         end
-        I(vo, gndrf) <+ ipair;
+        // the pair and M3 leave saturation as VO nears either rail
+        I(vo, gndrf) <+ ipair * (1 - exp(-max(V(vo, gndrf), -10 * ut) / ut));
 
         // load
         x = (vdd - V(vav) - load_vt) / (2 * load_n * ut);
-        iload = load_ispec * pow(max(x, 0) + ln(1 + exp(-abs(x))), 2);
-        I(vo) <+ -iload + cvo * ddt(V(vo));
-        I(vo, vav) <+ V(vo, vav) * (1 / rm + gout + calon / rshort);
+        iload = load_ispec * pow(max(x, 0) + ln(1 + exp(-abs(x))), 2)
+                * (1 - exp(-max(vdd - V(vo), -10 * ut) / ut));
+        I(vo) <+ -iload + gout * (V(vo) - vo_ref) + cvo * ddt(V(vo));
+        I(vo, vav) <+ V(vo, vav) * (1 / rm + calon / rshort);
         I(vav) <+ cm * ddt(V(vav));
 
         // error amplifier into CC

@@ -163,3 +163,21 @@ def test_read_table_refuses_garbled_numbers(tmp_path):
 def test_read_table_refuses_a_missing_file(tmp_path):
     with pytest.raises(model.ModelError):
         model.read_table(tmp_path / "load_dc.dat", 2)
+
+
+def test_fit_load_network_recovers_its_parameters():
+    frequency = np.logspace(4, 8, 41)
+    impedance = model.load_impedance(frequency, 440e3, 0.65e-6, 28e-6, 5.3e-12, 200e-15)
+    table = np.column_stack([frequency, impedance.real, impedance.imag])
+    fitted, error = model.fit_load_network(table, 440e3, 28e-6, {"gout": 0.5e-6, "cm": 5e-12, "cvo": 210e-15})
+    assert error < 1e-6
+    assert fitted["gout"] == pytest.approx(0.65e-6, rel=1e-4)
+    assert fitted["cm"] == pytest.approx(5.3e-12, rel=1e-4)
+    assert fitted["cvo"] == pytest.approx(200e-15, rel=1e-4)
+
+
+def test_load_impedance_limits():
+    # 1/(gm3 + gout) at low frequency, VO's capacitance alone at high frequency
+    low, high = model.load_impedance(np.array([1.0, 1e10]), 440e3, 0.5e-6, 28e-6, 5e-12, 200e-15)
+    assert abs(low) == pytest.approx(1 / (28e-6 + 0.5e-6), rel=1e-3)
+    assert abs(high) == pytest.approx(1 / (2 * np.pi * 1e10 * 200e-15), rel=1e-3)

@@ -120,7 +120,7 @@ def plot_map(results, path, title):
                 count = grid[row, column]
                 axis.text(column, row, "%d" % count, ha="center", va="center", fontsize=6,
                           color="white" if count > 30 else "black")
-        axis.set_xticks(range(len(AMPLITUDES)), ["%d" % (amp * 1e3) for amp in AMPLITUDES])
+        axis.set_xticks(range(len(AMPLITUDES)), ["%d" % (amp * 1e3) for amp in AMPLITUDES], fontsize=7)
         axis.set_yticks(range(len(INDEXES)), ["%d" % (index * 100) for index in INDEXES])
         axis.set_xlabel("carrier peak (mV)")
         axis.set_title(corner, fontsize=9)

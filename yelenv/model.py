@@ -163,6 +163,38 @@ def fit_resistors(rm_dc, short_dc):
     return {"rm": rm, "gout": conductance, "rshort": short}
 
 
+def load_impedance(frequency, rm, gout, gm3, cm, cvo):
+    """VO's impedance to a current drawn out of it, with VB held: RM to VAV on CM, M3's gm3
+    from VAV, and the output conductance and capacitance of VO to ground."""
+    s = 2j * np.pi * frequency
+    g = 1 / rm
+    return -1 / (g * s * cm / (g + s * cm) + gout + s * cvo + gm3 * g / (g + s * cm))
+
+
+def fit_load_network(impedance, rm, gm3, start):
+    """Output conductance, CM and VO's capacitance from VO's impedance, RM and gm3 held.
+
+    Taken at DC and at a single frequency, these put the peak of VO's response 5 % too
+    high, so they are fitted over the whole band. RM and gout trade against each other
+    there, so RM keeps its DC value.
+    """
+    frequency = impedance[:, 0]
+    measured = impedance[:, 1] + 1j * impedance[:, 2]
+    if np.any(measured == 0):
+        raise ModelError("VO's impedance has a zero point")
+    names = ("gout", "cm", "cvo")
+    scale = np.array([start[name] for name in names])
+
+    def residuals(p):
+        gout, cm, cvo = p * scale
+        ratio = np.log(load_impedance(frequency, rm, gout, gm3, cm, cvo) / measured)
+        return np.concatenate([ratio.real, ratio.imag])
+
+    fit = least_squares(residuals, np.ones(3), bounds=(0.2, 5))
+    error = float(np.max(np.abs(residuals(fit.x))))
+    return dict(zip(names, fit.x * scale)), error
+
+
 def fit_amplifier(vav_sweep, vb_sweep, vb0):
     vav, current = vav_sweep[:, 0], vav_sweep[:, 1]
 
@@ -203,7 +235,7 @@ def comparator_parameters(runs, tau_delay):
 CARD_ORDER = (
     ("vdd", "vdd"), ("pair_ispec", "pair_ispec"), ("pair_vt", "pair_vt"), ("pair_n", "pair_n"),
     ("coupling", "coupling"), ("load_ispec", "load_ispec"), ("load_vt", "load_vt"),
-    ("load_n", "load_n"), ("rm", "rm"), ("gout", "gout"), ("cm", "cm"), ("cvo", "cvo"),
+    ("load_n", "load_n"), ("rm", "rm"), ("gout", "gout"), ("vo_ref", "vo_ref"), ("cm", "cm"), ("cvo", "cvo"),
     ("rshort", "rshort"), ("amp_centre", "centre"), ("amp_vb", "vb"), ("amp_vlin", "vlin"),
     ("amp_itail", "itail"), ("amp_rout", "rout"), ("amp_vlin_cal", "vlin_cal"),
     ("amp_itail_cal", "itail_cal"), ("amp_rout_cal", "rout_cal"), ("cvb", "cvb"),
@@ -256,18 +288,24 @@ def fit_all(folder, vdd, temp_c):
                                 point["iav0"], point["vb0"], ut)
     load, load_error = fit_load(read_table(folder / "load_dc.dat", 2), point["vav0"], vdd, ut)
     resistors = fit_resistors(read_table(folder / "rm_dc.dat", 3), read_table(folder / "short_dc.dat", 2))
+    step = 1e-4
+    gm3 = float(load_current(point["vav0"] - step, vdd, load["load_ispec"], load["load_vt"], load["load_n"], ut)
+                - load_current(point["vav0"] + step, vdd, load["load_ispec"], load["load_vt"], load["load_n"], ut)) / (2 * step)
+    network, network_error = fit_load_network(
+        read_table(folder / "load_ac.dat", 3), resistors["rm"], gm3,
+        {"gout": resistors["gout"], "cm": capacitance["cvav"], "cvo": capacitance["cvo"]})
     amp, amp_error = fit_amplifier(read_table(folder / "amp_rx_vav.dat", 2),
                                    read_table(folder / "amp_rx_vb.dat", 2), point["vb0"])
     amp_cal, amp_cal_error = fit_amplifier(read_table(folder / "amp_cal_vav.dat", 2),
                                            read_table(folder / "amp_cal_vb.dat", 2), point["vb0"])
     delay = (comparator["delay_rise"] + comparator["delay_fall"]) / 2
 
-    parameters = {"vdd": vdd, "cm": capacitance["cvav"], "cvo": capacitance["cvo"],
-                  "cvb": capacitance["cvb"], "itail_cal": amp_cal["itail"], "rout_cal": amp_cal["rout"],
-                  "vlin_cal": amp_cal["vlin"]}
-    for part in (pair, load, resistors, amp, comparator_parameters(comparator, delay)):
+    parameters = {"vdd": vdd, "vo_ref": point["vav0"], "cvb": capacitance["cvb"],
+                  "itail_cal": amp_cal["itail"], "rout_cal": amp_cal["rout"], "vlin_cal": amp_cal["vlin"]}
+    for part in (pair, load, resistors, network, amp, comparator_parameters(comparator, delay)):
         parameters.update(part)
-    errors = {"pair": pair_error, "load": load_error, "amp": amp_error, "amp_cal": amp_cal_error}
+    errors = {"pair": pair_error, "load": load_error, "network": network_error, "amp": amp_error,
+              "amp_cal": amp_cal_error}
     return parameters, errors, point, delay
 
 
@@ -309,6 +347,7 @@ def measure(folder, vdd, temp_c):
         ("iav0_ua", point["iav0"] * 1e6),
         ("rm_kohm", parameters["rm"] / 1e3),
         ("cm_pf", parameters["cm"] * 1e12),
+        ("cvo_ff", parameters["cvo"] * 1e15),
         ("coupling", parameters["coupling"]),
         ("amp_gain_db", 20 * math.log10(parameters["itail"] / parameters["vlin"] * parameters["rout"])),
         ("half_window_mv", parameters["cmp_half_window"] * 1e3),
@@ -316,6 +355,7 @@ def measure(folder, vdd, temp_c):
         ("delay_ns", delay * 1e9),
         ("pair_fit_pct", errors["pair"] * 100),
         ("load_fit_pct", errors["load"] * 100),
+        ("network_fit_pct", errors["network"] * 100),
     ]
 
 

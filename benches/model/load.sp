@@ -64,6 +64,19 @@ XBS rfps rfns vbs g1s g2s 0 yelenv_bias
 XCS vdd 0 gnds g1s g2s amps vos vavs irefs en calon t4 t0 t0 t0 t0 douts yelenv_core
 XLS douts 0 0 vdd vdd outs sky130_fd_sc_hd__buf_2
 
+* load's impedance at VO: VB forced, a test current into VO
+ibq vdd nbq 100n
+XNBQ nbq nbq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+XNIQ irefq nbq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+rspq rfpq 0 100
+rsnq rfnq 0 100
+vgq gndq 0 0
+vbq vbq 0 {vb0}
+iq voq 0 dc 0 ac 0
+XBQ rfpq rfnq vbq g1q g2q 0 yelenv_bias
+XCQ vdd 0 gndq g1q g2q ampq voq vavq irefq en 0 t4 t0 t0 t0 t0 doutq yelenv_core
+XLQ doutq 0 0 vdd vdd outq sky130_fd_sc_hd__buf_2
+
 * error amplifier in reception: VB forced, VAV swept, VO tied to VAV
 iba vdd nba 100n
 XNBA nba nba 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
@@ -161,5 +174,12 @@ let cvb = -imag(i(vba)) / (2 * pi * 1e4)
 let cvb_cal = -imag(i(vbc)) / (2 * pi * 1e4)
 echo "cvb = $&cvb" >> capacitance.txt
 echo "cvb_cal = $&cvb_cal" >> capacitance.txt
+alter vba ac = 0
+alter vbc ac = 0
+alter iq ac = 1
+ac dec 10 1e4 1e8
+let zr = real(v(voq))
+let zi = imag(v(voq))
+wrdata load_ac.dat zr zi
 .endc
 .end
