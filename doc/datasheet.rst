@@ -182,7 +182,7 @@ at each corner with the loop settled before the preamble, decoded every bit at
    :widths: 20 40 40
 
    * - Corner
-     - Lowest carrier decoded, short decks
+     - Lowest carrier decoded, schematic short decks
      - At 500 mV, settled start, run of c87cd2b
    * - tt
      - 125 mV
@@ -194,13 +194,34 @@ at each corner with the loop settled before the preamble, decoded every bit at
      - 150 mV
      - no error, eye 0.94 bit
 
-The decoding range is therefore 150 to 500 mV over the corners.
+The lower ends of the table were found on the schematic. On the extracted core
+the decode bench at ff_hot, 150 mV and h = 20 % got 13 of 32 bits wrong in a run
+outside CI (design review of the drawn core, D1), because the extracted
+comparator is slower. The range that holds at every corner on the extracted
+core is therefore 200 to 500 mV, and the lower ends of the table hold on the
+schematic only.
 
 Gain and average current against carrier
 ----------------------------------------
 
-This plot will show the conversion gain and IAV against carrier peak for
-several modulation indexes, from the Verilog-A model's sweep at each corner.
+The Verilog-A model (model/yelenv.va, compiled by OpenVAF) takes the carrier's
+envelope as its input. It holds the pair's drain current in the EKV form,
+averaged over one carrier period, the load M3 with RM, CM and VO's own
+conductance and capacitance, the error amplifier as a tanh transconductor into
+CC, and the comparator as a continuous bistable state with its residual offset,
+half window and delay. Every parameter comes from block runs of the extracted
+core at the same corner (the model bench of signoff/yelenv.toml), never from
+the gain that it is compared with. The specification holds the model's gain
+within 1.5 dB of the transistors' and its IAV within 15 % over the full sweep
+of 50 to 500 mV. Both are in the results table (model_gain, model_iav_hold).
+
+The plot gives the model's conversion gain and IAV against the carrier peak
+for h = 10, 20 and 50 % at each corner. It was made by ``make ber-map``, whose
+run the title names, with the parameters of that run's model benches. The
+values are in doc/model_sweep.csv.
+
+.. image:: model_sweep.png
+   :width: 100%
 
 Loop gain
 ---------
@@ -225,18 +246,47 @@ in the design notes (Three attempts on the offset after trim).
 
 .. image:: offset_samples.png
 
-Bit error map
--------------
-
-This map will give the errors over 2000 bits against modulation index and
-carrier amplitude, from the model's make target.
-
 Noise
 -----
 
-This section will give the noise at the comparator input in reception and with
-CAL high, estimated from .noise on the noise bench, since ngspice has no
-periodic noise analysis.
+The noise bench runs .noise about the settled operating point with the carrier
+off, from the core's own devices. The circuit is clocked and ngspice has no
+periodic noise analysis, so these figures are estimates. In reception the
+noise of VO - VAV over 1 kHz to 100 MHz is about 0.8 mV rms at every corner,
+mostly the pair's shot noise (56 % of the power), then RB (25 %), M3 (14 %) and
+RM (3.5 %). With CAL high the transmission gate shorts VO to VAV and the
+comparator sees 0.04 to 0.07 mV, and its own noise referred to its input is
+about 0.1 mV. The rows noise_reception, noise_calibration, noise_comparator and
+noise_bandwidth of the results table give the figures at each corner.
+
+Bit error map
+-------------
+
+``make ber-map`` runs the Verilog-A model over 2000 bits of PRBS7 at 2 Mb/s
+for each modulation index and carrier peak of the map, at each corner, with an
+8-bit preamble after 40 us of acquisition. The detector's noise is a held
+gaussian source at the comparator input, with the rms of noise_reception and a
+sample time of 1/(2 noise_bandwidth) from the noise bench at the same corner.
+The map counts errors with the decode bench's own counter (the latency is
+searched as there). The counts are in doc/ber_map.csv and the plot, whose title
+names the run.
+
+.. image:: ber_map.png
+   :width: 100%
+
+A count near 1000 means that DOUT does not follow the data at all. The model
+decodes every bit at h = 20 % from 200 to 500 mV at every corner, with eyes of
+0.93, 0.93 and 0.87 bit at 200 mV (tt, ss_cold, ff_hot). The transistors agree
+at the points that both have. At 200 mV and h = 20 % the decode rows have no
+error at any corner. At 200 mV and h = 10 % the model fails at tt and ff_hot
+and decodes at ss_cold, as the stretch row decode_h10 does on the transistors.
+At 150 mV and h = 20 % the model fails at ff_hot (and loses 20 bits at tt), as
+the extracted core did at ff_hot in the run of the design review (D1). The map
+is pessimistic at deep modulation and high carrier: at 500 mV and h = 75 to
+100 % it loses 238 to 398 bits, while the transistors decode every bit of
+decode_deep_500mv (h = 90 %) at tt, because the model's reversed lobe grows
+faster with the signal than the transistors' (design notes, Where the model
+and the transistors disagree).
 
 Layout
 ------

@@ -46,8 +46,11 @@ Findings on the plan
      - A transmission gate shorts VO to VAV while CAL is high (yelenv_envdet),
        so the detector's noise is common mode during the search, and RM is
        250 kohm.
-     - noise bench, not built yet (pending: noise), and the offset bench's
-       20 mismatch samples.
+     - noise bench at every corner (noise_reception, noise_calibration and
+       noise_comparator, reported as estimates from .noise: 0.80 to 0.82 mV
+       rms in reception and 0.04 to 0.07 mV with CAL high on the extracted
+       core), the BER map of the model with that noise added, and the offset
+       bench's 20 mismatch samples.
    * - R4
      - The weak-inversion amplifier slews VB from 0 V at about 15 mV/us at
        ss_cold, so the search could start before the loop settles.

@@ -7,9 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from yelenv import results
+from yelenv import results, waves
 
-FIGURE_LINE = re.compile(r"([a-z][a-z0-9_]*) = (\S+)")
 NAMES = ("raw_offset_mv", "offset_mv")
 
 
@@ -20,24 +19,9 @@ class RecordError(Exception):
 def read_figures(path):
     """The figures that the offset post script printed into post.log."""
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise RecordError("cannot read %s (%s)" % (path, error.strerror or error)) from None
-    found = {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        if not line.strip():
-            continue
-        match = FIGURE_LINE.fullmatch(line.strip())
-        if not match:
-            raise RecordError("%s line %d: expected 'name = number', got '%s'" % (path, number, line.strip()))
-        try:
-            found[match.group(1)] = results.number(match.group(2), "%s line %d" % (path, number))
-        except results.ResultsError as error:
-            raise RecordError(str(error)) from None
-    missing = [name for name in NAMES if name not in found]
-    if missing:
-        raise RecordError("%s: missing %s" % (path, ", ".join(missing)))
-    return found
+        return waves.read_params(path, NAMES)
+    except waves.RecordError as error:
+        raise RecordError(str(error)) from None
 
 
 def read_samples(run, corner):
