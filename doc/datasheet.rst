@@ -43,7 +43,7 @@ up. A part that wakes with EN high ends in reception, but with a trim code that
 was never searched.
 
 The plot shows the whole circuit decoding at tt, from the decode bench of the
-clean-clone CI run of commit 9acdc5a (extracted core), drawn by
+clean-clone CI run of commit 26a834f (extracted core), drawn by
 yelenv.plot_decode. It gives the carrier envelope with the preamble and the
 data, VO - VAV averaged over a carrier period, and DOUT against the bits sent.
 
@@ -172,7 +172,7 @@ failed at 100 mV at every corner, where the pulse at tt was 32 mV against a
 half window of 32 mV (design notes, Decoding range).
 
 At the top of the range, the decode bench at 500 mV and tt decoded every bit on
-the extracted core in the clean-clone CI run of commit 9acdc5a, with an eye of
+the extracted core in the clean-clone CI run of commit 26a834f, with an eye of
 0.91 bit. The decode deck of the CI run of commit c87cd2b, run once outside CI
 at each corner with the loop settled before the preamble, decoded every bit at
 500 mV on the extracted core (design notes, Slow acquisition at 500 mV).
@@ -227,8 +227,7 @@ Loop gain
 ---------
 
 The plot gives the bias loop gain with the carrier off at tt, in reception
-(CAL low) and with CAL high. It comes from the loop bench of the sign-off run that the results
-table names, drawn by yelenv.plot_loop, and the plot's title names that run.
+(CAL low) and with CAL high. It comes from the loop bench of the clean-clone CI run of commit 26a834f, drawn by yelenv.plot_loop, and the plot's title names that run.
 The dots mark the unity-gain frequency, where the phase margin is read.
 
 .. image:: loop_bode.png
@@ -239,7 +238,7 @@ Offset before and after trim
 The plot gives the comparator offset of each mismatch sample at tt, before
 trim (signed, at the mid-scale code) and after the search (magnitude, at the
 centre of the hysteresis window). It comes from the offset bench's sample runs of the
-sign-off run that the results table names, drawn by yelenv.plot_offset, and
+clean-clone CI run of commit 26a834f, drawn by yelenv.plot_offset, and
 the plot's title names that run. The dashed lines are the specification's
 limit of 2 mV. The three attempts to bring every sample under it are recorded
 in the design notes (Three attempts on the offset after trim).
@@ -304,20 +303,19 @@ above the channel, with M1 and M2 in common centroid. The picture is drawn by
 Making the table and plots
 --------------------------
 
-The commands below are run from the project's root after ``signoff run
-signoff/yelenv.toml``, which leaves its figures in build/signoff/yelenv/spec.
-The run label is written into the table and the plot titles.
+The table and the loop and offset plots are made from a sign-off run's folder,
+here that of the clean-clone CI run of commit 26a834f, and a schematic run of
+the same sources. From the project's root, with RUN naming the run:
 
 .. code-block:: sh
 
-   python3 -m yelenv.results build/signoff/yelenv/spec/values.csv \
-       --run "RUN" --pending signoff/pending \
-       --rst doc/results.rst --markdown doc/results.md
+   signoff sim signoff/yelenv.toml loop startup envelope decode offset model noise \
+       --schematic --out build/schematic
+   python3 -m yelenv.results build/signoff/yelenv/spec/values.csv --run "RUN" \
+       --schematic build/schematic/spec/values.csv --schematic-run "RUN, schematic" \
+       --pending signoff/pending --rst doc/results.rst --markdown doc/results.md
    python3 -m yelenv.plot_loop build/signoff/yelenv/spec/loop/tt doc/loop_bode.png \
-       --title "Bias loop gain at tt, RUN"
+       --title "Bias loop gain at tt, extracted core, RUN"
    python3 -m yelenv.plot_offset build/signoff/yelenv doc/offset_samples.png \
-       --title "Comparator offset at tt, RUN"
-
-A schematic run (``signoff sim signoff/yelenv.toml BENCH ... --schematic``)
-adds its figures in parentheses through ``--schematic`` and
-``--schematic-run``.
+       --title "Comparator offset at tt, extracted core, RUN"
+   make ber-map

@@ -831,3 +831,18 @@ and fast Liberty reads before it takes the slacks. The setup slack (18.6 ns)
 is set by our own 20 ns bound on the asynchronous inputs' paths to their first
 flop, and the hold slack (0.10 ns) by the flow's hold margin, for which it added
 16 hold buffers.
+
+CI time with the model and the flow
+-----------------------------------
+
+The model bench, the flow and the noise bench add about 480 s of one core to
+the rows (three model runs of 126 to 130 s, the flow's 88 s and three noise
+runs of a second), and the planted fault erramp_pair_short 327 s more, since
+it runs the model bench again at every corner. The clean-clone CI run of
+commit 26a834f took 902 s in all, with 602 s for the rows of
+signoff/yelenv.toml and 222 s for its faults. Each of its runs took a third to
+a half of the time that the same run took in the CI run of 9acdc5a (a decode
+run at 200 mV 205 to 222 s against 639 to 822 s), with the same figures to
+every digit, so the machine was far less loaded than then. By the same ratio
+we estimate that the whole CI would take about 30 minutes again on a machine
+as busy as that one.

@@ -95,7 +95,10 @@ Findings on the plan
        still does not close: the clean-clone CI run of commit c87cd2b took
        3220 s against the 30 minutes aimed at (design notes, CI time with
        sixteen carrier runs, and Benches ran two OpenMP threads each).
-     - the CI run's own wall time, recorded in the README; open.
+     - the CI run's own wall time, recorded in the README. The clean-clone
+       CI run of commit 26a834f, with the model bench, the flow and the noise
+       bench added, took 902 s on a less loaded machine; the same benches
+       took twice to three times as long a run in the CI run of 9acdc5a.
 
 Cases from the second review
 ----------------------------
