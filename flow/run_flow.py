@@ -15,7 +15,6 @@ WORK = PROJECT / "build" / "flow"
 STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
 CORNERS = ("slow", "fast")
 THREADS = 2
-STAGE_TIMEOUT_S = 900
 
 
 class FlowError(Exception):
@@ -112,12 +111,9 @@ def run_stages(flow_home, environment):
         log = WORK / f"make_{stage}.log"
         print(f"flow: {stage}", file=sys.stderr, flush=True)
         with open(log, "w") as output:
-            try:
-                completed = subprocess.run(command + [stage], cwd=WORK, env=environment,
-                                           stdin=subprocess.DEVNULL, stdout=output,
-                                           stderr=subprocess.STDOUT, timeout=STAGE_TIMEOUT_S)
-            except subprocess.TimeoutExpired:
-                raise FlowError(f"stage {stage} ran past {STAGE_TIMEOUT_S} s (log: {log})") from None
+            completed = subprocess.run(command + [stage], cwd=WORK, env=environment,
+                                       stdin=subprocess.DEVNULL, stdout=output,
+                                       stderr=subprocess.STDOUT)
         if completed.returncode != 0:
             tail = "\n".join(log.read_text(errors="replace").splitlines()[-20:])
             raise FlowError(f"stage {stage} failed with status {completed.returncode} "
