@@ -278,3 +278,34 @@ of nUT ln 3. The aid was withdrawn, so no row covers it.
      - minor
      - Aid withdrawn.
      - none needed.
+
+Review of the drawn core
+------------------------
+
+The drawn core was reviewed from its cells, its layout and a clean-clone CI
+run, with decode runs on the extracted core at levels and corners that no row
+holds. Only the finding that the documents have already acted on is entered
+here so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Decode bench at ff_hot, 150 mV, h = 20 %, extracted core: 13 of 32
+       bits wrong with every edge pulse at 47.6 mV against a 34.9 mV half
+       window, because the extracted comparator is slower than the
+       schematic's. The README gave 150 to 500 mV from schematic runs.
+     - high
+     - The README and the datasheet now give 200 to 500 mV for the
+       extracted core and mark the lower ends as schematic figures. The
+       comparator's speed, the delay at small overdrive on its block bench
+       and a row of the project's own at ff_hot and 150 mV are not built yet.
+     - the decode rows at 200 mV at every corner and decode_500mv at tt; the
+       model's BER map, which fails at ff_hot and 150 mV as the transistors
+       did. The row at 150 mV is open.

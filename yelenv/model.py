@@ -48,6 +48,11 @@ def load_current(vav, vdd, ispec, vt, n, ut):
     return ispec * softplus((vdd - vav - vt) / (2 * n * ut)) ** 2
 
 
+def load_gm(vav, vdd, ispec, vt, n, ut, step=1e-4):
+    return float(load_current(vav - step, vdd, ispec, vt, n, ut)
+                 - load_current(vav + step, vdd, ispec, vt, n, ut)) / (2 * step)
+
+
 def comparator_slope(half_window, feedback=COMPARATOR_FEEDBACK):
     """Input gain of the bistable state that puts its folds at +-half_window."""
     s = math.sqrt(1 - 1 / feedback)
@@ -278,7 +283,7 @@ def iav_deviation(sweep):
 def fit_all(folder, vdd, temp_c):
     ut = thermal_voltage(temp_c)
     point = read_values(folder / "operating_point.txt", ("vb0", "vav0", "iav0", "vref"))
-    capacitance = read_values(folder / "capacitance.txt", ("cvav", "cvo", "cvb", "cvb_cal"))
+    capacitance = read_values(folder / "capacitance.txt", ("cvav", "cvo", "cvb"))
     comparator = read_values(folder / "comparator.txt",
                              ("rx_up", "rx_down", "cal16_up", "cal16_down", "cal17_up", "cal17_down",
                               "delay_rise", "delay_fall"))
@@ -288,9 +293,7 @@ def fit_all(folder, vdd, temp_c):
                                 point["iav0"], point["vb0"], ut)
     load, load_error = fit_load(read_table(folder / "load_dc.dat", 2), point["vav0"], vdd, ut)
     resistors = fit_resistors(read_table(folder / "rm_dc.dat", 3), read_table(folder / "short_dc.dat", 2))
-    step = 1e-4
-    gm3 = float(load_current(point["vav0"] - step, vdd, load["load_ispec"], load["load_vt"], load["load_n"], ut)
-                - load_current(point["vav0"] + step, vdd, load["load_ispec"], load["load_vt"], load["load_n"], ut)) / (2 * step)
+    gm3 = load_gm(point["vav0"], vdd, load["load_ispec"], load["load_vt"], load["load_n"], ut)
     network, network_error = fit_load_network(
         read_table(folder / "load_ac.dat", 3), resistors["rm"], gm3,
         {"gout": resistors["gout"], "cm": capacitance["cvav"], "cvo": capacitance["cvo"]})
@@ -356,6 +359,7 @@ def measure(folder, vdd, temp_c):
         ("pair_fit_pct", errors["pair"] * 100),
         ("load_fit_pct", errors["load"] * 100),
         ("network_fit_pct", errors["network"] * 100),
+        ("amp_fit_pct", max(errors["amp"], errors["amp_cal"]) * 100),
     ]
 
 

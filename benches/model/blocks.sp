@@ -4,7 +4,6 @@
 .param vdd=1.8
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-vcalon calon 0 {vdd}
 vt4 t4 0 {vdd}
 vt0 t0 0 0
 

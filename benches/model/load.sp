@@ -168,14 +168,10 @@ let cvo = -imag(i(vor)) / (2 * pi * 1e6)
 echo "cvo = $&cvo" >> capacitance.txt
 alter vor ac = 0
 alter vba ac = 1
-alter vbc ac = 1
 ac lin 1 1e4 1e4
 let cvb = -imag(i(vba)) / (2 * pi * 1e4)
-let cvb_cal = -imag(i(vbc)) / (2 * pi * 1e4)
 echo "cvb = $&cvb" >> capacitance.txt
-echo "cvb_cal = $&cvb_cal" >> capacitance.txt
 alter vba ac = 0
-alter vbc ac = 0
 alter iq ac = 1
 ac dec 10 1e4 1e8
 let zr = real(v(voq))
