@@ -13,6 +13,7 @@ include mk/tables.mk
 include mk/layout.mk
 include mk/model.mk
 include mk/flow.mk
+include mk/comparator.mk
 
 # Committed generated source: it must equal what its generator writes now.
 sources:

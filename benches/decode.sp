@@ -3,7 +3,8 @@
 
 .param vdd=1.8
 .param h=0.2 bitrate=2e6 amp=0.2 fcarrier=915e6 facquire={fcarrier/20}
-.param rsupply=1m vstep=0 vripple=0 fripple=1.37e6
+.param rsupply=1 vstep=0 vripple=0 fripple=1.37e6
+.param ibias=100n
 .param tbit={1/bitrate} tcarrier=50u tacquire={amp > 0.3 ? 60u : 36u}
 .param tpre={tcarrier+tacquire} tfirst={tpre+4*tbit} tend={tfirst+33*tbit+0.1u}
 .csparam vdd_value = {vdd}
@@ -15,6 +16,8 @@
 .csparam fcarrier_value = {fcarrier}
 
 * IP supply behind its source resistance, and a separate one for the bench's own reference and loads
+* The source resistance is 1 ohm unless a case sets it: with 1 mohm no operating point was found on
+* the schematic (gmin and source stepping both failed).
 * The supply case steps it by vstep in 50 ns a third of the way into the data, and ripples it at
 * fripple, which no bit rate divides.
 bvdd vdds 0 v = {vdd} + {vstep} * min(max((time - {tfirst + 10.3*tbit}) / 50n, 0), 1)
@@ -23,8 +26,8 @@ rvdd vdds vdd {rsupply}
 vdd vdd vddi 0
 vbench vbench 0 {vdd}
 
-* IREF through a kit NMOS mirror
-ibr vbench nbr 100n
+* IREF through a kit NMOS mirror, ibias nominally 100 nA
+ibr vbench nbr {ibias}
 XNBR nbr nbr 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 XNIR iref nbr 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 

@@ -33,10 +33,16 @@ When EN rises, the calibration logic (yelenv_cal) asserts CAL. CAL bypasses the
 hysteresis, shorts VO to VAV so that the comparator sees zero input, and boosts
 the error amplifier's tail so that VB settles quickly from 0 V. After 24 clock
 cycles for the loop to settle, a successive-approximation search sets the five
-trim bits on the comparator's decisions, three cycles a bit. CAL then falls,
-READY rises and DOUT follows the data. READY rises 42 cycles after EN, or 27
-with CAL_EN low, which keeps the mid-scale code (16). DOUT is held low until
-READY rises.
+trim bits on the comparator's decisions, three cycles a bit. The hand-over to
+reception then takes three cycles. The logic keeps the code it found but drives
+the DAC to full scale (31) for one cycle with CAL still high, so the bypassed
+comparator decides '1'. CAL falls on the next edge, and the regenerative stage
+keeps that '1' as its hysteresis returns. The code found is applied on the edge
+after, and READY rises one cycle later. So DOUT is high when READY rises, as a
+tag's steady carrier calls for, and the reader's first falling edge shows as a
+falling edge of DOUT. READY rises 45 cycles after EN, or 30 with CAL_EN low,
+which keeps the mid-scale code (16). DOUT is held low until READY rises, and
+decoding starts with the first falling edge of the envelope after READY.
 
 Only EN low clears the calibration logic, so EN must be low until the supply is
 up. A part that wakes with EN high ends in reception, but with a trim code that
@@ -68,7 +74,8 @@ Pins
      - carrier from the matching network, AC coupled on chip
    * - IREF
      - input
-     - 100 nA drawn out of the block by the host's bias generator
+     - 100 nA drawn out of the block by the host's bias generator, within
+       +-20 %
    * - EN
      - input
      - high enables. Low clamps VB and the NMOS bias line NB, turns off the
@@ -82,7 +89,8 @@ Pins
      - 1 MHz calibration clock
    * - DOUT
      - output
-     - recovered data, high for the larger carrier. Low until READY rises
+     - recovered data, high for the larger carrier. Low until READY rises,
+       and high when it rises
    * - READY
      - output
      - calibration done
@@ -108,11 +116,11 @@ Operating conditions
    * - Carrier peak, differential, over which the bias holds
      - 50 to 500 mV
    * - Carrier peak, differential, over which data decode
-     - 150 to 500 mV (see Decoding range)
+     - 200 to 500 mV on the extracted core (see Decoding range)
    * - Data rate and modulation index
      - 2 Mb/s, h of 20 % or more
    * - Reference current (IREF)
-     - 100 nA, drawn out of IREF by the host
+     - 100 nA +-20 %, drawn out of IREF by the host
    * - Calibration clock (CLK)
      - 1 MHz
 
@@ -195,11 +203,13 @@ at each corner with the loop settled before the preamble, decoded every bit at
      - no error, eye 0.94 bit
 
 The lower ends of the table were found on the schematic. On the extracted core
-the decode bench at ff_hot, 150 mV and h = 20 % got 13 of 32 bits wrong in a run
-outside CI (design review of the drawn core, D1), because the extracted
-comparator is slower. The range that holds at every corner on the extracted
-core is therefore 200 to 500 mV, and the lower ends of the table hold on the
-schematic only.
+the decode bench at ff_hot, 150 mV and h = 20 % gets 19 of 32 bits wrong
+(row decode_150mv, open), because the smallest pulse, 48.4 mV, is only about
+10 mV beyond the 38 mV half window, for less than the comparator's delay at
+that overdrive. The range that holds at every corner on the extracted core is
+therefore 200 to 500 mV, where the decode rows at 200 mV (every corner) and
+500 mV (tt) are met, and the lower ends of the table hold on the schematic
+only.
 
 Gain and average current against carrier
 ----------------------------------------
@@ -290,10 +300,11 @@ and the transistors disagree).
 Layout
 ------
 
-yelenv_core is a block of 91.8 by 136.5 um. The comparator and its trim DAC sit
-at the bottom left, with the DAC's 32 units in a 4 by 8 array inside a ring of
-dummies. A channel of metal-1 tracks above them joins the parts and carries the
-ports to the left edge. The detector, the error amplifier and the reference sit
+yelenv_core is a block of 114.1 by 183.3 um. The comparator and its trim DAC
+sit at the bottom left, with the DAC's 32 units in 8 rows of 4 inside a ring of
+dummies, and the comparator's load nodes NL and NR each kept to one half of its
+core. A channel of metal-1 tracks above them joins the parts and carries the
+ports to the left edge, but for VO's track, which spans its risers only. The detector, the error amplifier and the reference sit
 above the channel, with M1 and M2 in common centroid. The picture is drawn by
 ``make layout-png`` from the GDS that the layout script writes.
 

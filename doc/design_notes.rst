@@ -404,6 +404,116 @@ the mean of N fingers drawn apart. The same 20 samples then gave a raw offset
 sigma of 2.43 mV and a hysteresis sigma of 3.61 mV. They are other draws than
 those of Magic's netlist, and 20 samples put a sigma within about 16 %.
 
+Comparator and VO redrawn for their wire loads
+----------------------------------------------
+
+The first drawn comparator put about 48 fF of wiring on each of NL and NR,
+against 10 fF estimated (Extracted wire loads against the estimates), and the
+decode bench's latency at tt was 267 ns against 145 ns on the schematic. The
+DAC's eleven steering switches stood at the two ends of the pair's row, so NL's
+and NR's tracks ran that row's whole width side by side (6.6 fF between them),
+the load units, a device each, filled two rows whose channels each carried both
+nets, and the CAL, TRIM and output nets' trunks crossed them. The comparator
+part is now drawn so that NL keeps to the left half of its core and NR to the
+right half, each with a short track a channel and a trunk near the middle, and
+no other trunk crosses the core:
+
+- The load units of one gate net are fingers of one device on a bare poly bar,
+  with one contact where its net leaves and one over each diode's drain. The
+  NL-gated row holds the output pfets, NL's diodes and the cross-coupled units
+  that drain into NR, then NR's hysteresis units; the row above, across a VDD
+  rail, is its mirror image. So NR's drains meet one channel and NL's another.
+- The input pair stands side by side, two fingers each about a shared drain,
+  and no longer ABBA, whose outer strips took NL's track across NR's drain. The
+  pair's offset is trimmed, and its centroids lie 7 um apart.
+- The steering switches sit in the switch row beside the gate switches and one
+  clamp, facing the pair and the other clamp across one channel that both rows
+  share: NL's switches on the left, NR's on the right, bits 1 and 2 and bits 3
+  and 4 as the two fingers of one diffusion about their shared drain. Each
+  unit current leaves both of its switches by a trunk of its own down to the
+  array, so only C0..C4 and CC cross to it.
+- VO and VAV reach the pair's gates through a channel of their own under a VSS
+  rail, from the right and from the left. The output stage (XMND, XMNM and the
+  inverters' nfets) sits on top, so O1 and ON stay short and ON no longer runs
+  down beside VO, and the control inverters and the CAL, TRIM and NB pins are
+  on the left.
+
+VO had 6.5 fF to CALB_DET and CALB_AMP and 1.5 fF to CAL. In the
+detector its riser stood between CALB_DET's and CALB_AMP's in the column, and
+VO:top between their top tracks; VO:top now takes the outermost level, beside
+ENB_REF, and VO's riser stands outermost, past VDD and VSS. In the channel
+above the comparator VO's track lies lowest after the supplies, where no riser
+from the detector crosses it and only VO's and the supplies' come up to it from
+the comparator, and it spans its risers only, so its port label is at its left
+end rather than at the core's left edge. The redraw made the block 91.8 by
+154.5 um (14,184 um2) instead of 91.8 by 136.5 um.
+
+The fourth attempt on the offset (A fourth attempt on the offset after trim)
+made every load, hysteresis, output and DAC unit L = 4, added two output pfets
+a side, made the output mirror W = 2, L = 4 and switched one tail unit off
+while CAL is high. The drawing keeps the arrangement above at the new sizes:
+
+- The NL-gated device has 13 fingers at L = 4, so each load row is 66 um long
+  instead of 31.5 um, and NL's and NR's drain tracks in the load rows are 23 um
+  long. NL's trunk stands at the diode contact of the NL-gated bar that lies
+  over NL's drain track in the row above, and NR's at the mirrored place, so
+  neither track runs past its last drain. GL and GR leave the hysteresis bars
+  at their inner ends, next to the loads.
+- NL's and NR's tracks now reach 29 um either side of the core's axis. The
+  trunks of VAV, NB, the code and CAL pass the core on its left, outside them,
+  and take 5 um of extra width there.
+- The DAC's 32 units are in 8 rows of 4 inside the ring of dummies. A row of 8
+  units at L = 4 would have been 95 um long.
+- The switched tail unit XMT9 is the tail's first finger, with its drain on an
+  outer strip of its own (TS), and its switch XMTS stands between it and the
+  inverter that makes CALB_C.
+- XMP has five fingers of 5 um in the detector's pfet row instead of two (four
+  while the NB line carried 200 nA).
+
+The comparator part is 80.3 by 134.4 um instead of 58.0 by 105.6 um, and the
+block is 114.1 by 183.3 um (20,903 um2).
+
+Wiring capacitance in Magic's netlist of the core, in fF (the sum of every
+capacitor on the node, or between the two):
+
+================================================  =====  =======  =====
+Node or pair                                      First  Redrawn  L = 4
+================================================  =====  =======  =====
+NL                                                47.3   15.5     22.2
+NR                                                48.1   16.7     23.4
+NL to NR                                          6.6    1.6      1.9
+VO                                                88.0   75.4     79.4
+VO to CAL, CALB_C, CALB_D, CALB_DET and CALB_AMP  8.4    0.43     0.43
+VO to VAV                                         12.8   8.7      8.7
+NB                                                143.8  149.9    200.2
+O1                                                13.1   4.0      6.3
+ON                                                21.5   5.0      10.1
+================================================  =====  =======  =====
+
+Of NL's 15.5 fF in the redrawn core, 5.4 fF is to VDD (much of it the NL-gated
+device's own field poly over its well: that device extracted alone puts 4.7 fF
+on NL), 3.1 fF to
+VSS, 2.4 fF to GL and GR, which follow NR and NL through the gate switches in
+reception, 1.2 fF to the unit currents, 0.9 fF to TAIL and 0.7 fF to VAV.
+At L = 4 the NL-gated device alone puts 9.4 fF on NL, so about 12.8 fF of
+NL's 22.2 fF is wiring, against 10.8 fF in the redrawn core. NL then has
+9.6 fF to VDD, 5.0 fF to VSS, 2.2 fF to GL and GR, 1.9 fF to NR, 1.0 fF to
+the unit currents and 0.8 fF each to TAIL and VAV. ON's track in the output
+stage's gate channel runs 51 um, from ON's drains at the right end of the upper
+load row to the mirror on the left. NB grew with the array, which has twice the
+rows, and with its units' gates, which are twice as long.
+
+The decode bench at tt, on the first drawn core and on the redrawn one, gave no
+bit error in either, an eye of 0.932 and 0.93 bit, a latency of 267 and 215 ns,
+a pulse of 94.9 and 96.4 mV and a lobe of 3.10 and 3.31 mV. At 500 mV the
+latency went from 193 to 151 ns, and at h = 90 % and 500 mV from 180 to 138 ns.
+The 4 Mb/s stretch case went from 2 bit errors to none (an eye of 0.45 bit),
+and the h = 10 % stretch case, with no error-free sampling range in either,
+from 13 bit errors to 19. On the core at L = 4 with a 200 nA NB line the decode bench at tt gave no
+bit error, an eye of 0.92 bit, a latency of 224 ns, a pulse of 96.1 mV and a
+lobe of 3.15 mV. The 500 mV, h = 90 % and stretch cases were not run again on
+it.
+
 Envelope drift check read the ripple
 ------------------------------------
 
@@ -846,3 +956,203 @@ run at 200 mV 205 to 222 s against 639 to 822 s), with the same figures to
 every digit, so the machine was far less loaded than then. By the same ratio
 we estimate that the whole CI would take about 30 minutes again on a machine
 as busy as that one.
+
+Offset budget of the comparator
+-------------------------------
+
+Before the fourth attempt we measured each term of the offset after trim
+instead of inferring it. The offset bench now also sweeps VO - VAV while CAL
+is high in the settle wait (a current across the calibration short, with the
+comparator's own output read), so each run prints the CAL-mode threshold at
+mid-scale, the mode shift (the reception centre minus that threshold, both at
+code 16) and the final code. On the extracted core at tt (the landed design)
+the nominal run gave a CAL-mode threshold of -0.30 mV, a reception centre of
++1.25 mV and a shift of 1.55 mV. Over the 20 samples the shift had a sigma of
+1.55 mV and ran from -1.02 to +5.63 mV, and sample 18's 5.63 mV was exactly
+its offset after trim less the residual of the search (6.33 mV). The search's
+decisions were right in every sample. The trimmed offset is the shift plus
+the CAL-mode threshold left at the final code, which lies in [-LSB, 0), so
+the shift is the term to remove.
+
+`make offset-budget` (yelenv.offset_budget) then runs the comparator block
+bench once for each matched device with its threshold moved by its own sigma
+from the kit's mismatch model (3.356 mV um over the square root of the area
+for nfets, 5.856 mV um for pfets), as a source in its gate, and reads the
+window's centre in both modes and the trim step in both modes. A group's
+share is its device's shift times the square root of its count, and the
+shares add in quadrature. The tail, the switches and the logic carry no
+current at a trip point and are left out. The landed comparator at tt, in mV
+of the input (inp - inn):
+
+=======================  =====  ==========  ========  ===========  ==========
+Group                    Count  Sigma (mV)  Centre,   Centre, CAL  Shift
+                                            reception
+=======================  =====  ==========  ========  ===========  ==========
+input pair               2      1.19        1.68      1.68         0.00
+diode loads, each side   4      5.86        1.07      0.89         0.18, 0.24
+cross loads, each side   5      5.86        0.72      0.93         0.21, 0.30
+hysteresis units, each   2      5.86        0.45      0.63         0.18, 0.15
+output pfets, each side  2      5.86        0.00      0.34         0.35, 0.37
+output mirror, each      1      3.36        0.03      0.40         0.43, 0.44
+trim DAC, every unit     64     1.85        0.13      0.12         0.02
+sum in quadrature                           2.56      2.73         0.95
+=======================  =====  ==========  ========  ===========  ==========
+
+Three things follow. The output stage sets the CAL-mode threshold alone (in
+reception the first stage is latched and the output stage only follows it),
+so its mismatch divided by the first stage's gain in CAL (about 16) goes
+straight into the shift, 0.79 mV of the 0.95. The loads weigh differently in
+the two modes: with CAL high every unit carries the same current, while at
+the trip points in reception the diode units weigh about 1.7 times the cross
+and hysteresis units, so the loads leave 0.54 mV. And the trim step was
+1.36 mV a code in CAL against 1.54 mV in reception, so a raw offset of n codes
+was corrected with an error of 0.18 n mV. The pair and the DAC move both
+modes alike and cost nothing here. The block bench's sum (0.95 mV) is close to
+the shift's sigma on the schematic at the top level (1.11 mV over 20 samples).
+
+A fourth attempt on the offset after trim
+-----------------------------------------
+
+The fourth attempt acts on those three terms, and keeps the shift's mean where
+the search's residual is centred:
+
+* Every load and output unit is W = 0.5, L = 4, and the NB line carries
+  250 nA instead of 100 nA (the reference block's copy of IREF is 2.5 times
+  wider), so the comparator's tail is 2.5 uA. Each unit then runs at about
+  115 nA, at a lower gm/ID and with a threshold sigma of 4.1 mV instead of
+  5.9 mV, which shrinks both the loads' share and the output stage's, since
+  the first stage's gain in CAL rises as the loads' gm/ID falls. The current
+  pays for the longer gates: at L = 4 and 100 nA the delay at 20 mV of
+  overdrive was 304 ns on the block bench.
+* Four output pfets a side instead of two, and the output mirror at W = 2,
+  L = 4 instead of W = 1, L = 1. A W = 2, L = 2 mirror saved 8 ns of delay and
+  cost 0.07 mV of shift.
+* One of the ten tail units is switched off while CAL is high. The input
+  pair then runs at 0.9 of its current, which raises the CAL-mode trim step by
+  about the ratio by which the trip points' unbalanced currents raise it in
+  reception (1.0605 against 1.0590 mV a code at tt with a 200 nA NB line).
+* The DAC's units are L = 4, so the LSB is about 1.1 mV, a range of about
+  eight sigma of the raw offset either side.
+* The half-LSB unit keeps its place on NR. The search leaves the CAL-mode
+  threshold in [-LSB, 0), and the half unit puts the reception centre in the
+  middle of that when the shift is half an LSB. Moving the unit to NL nulled
+  the shift's mean but left the residual off centre, and the worst sample
+  grew from 1.80 to 2.75 mV in that trial.
+
+With a 200 nA NB line the block bench at tt gave a shift of 0.42 mV in
+quadrature (output stage 0.27, loads 0.32), against 0.95 mV, and the trim step
+matched between the modes to 0.15 %. On the schematic at the top level the
+offset bench's 20 samples at tt, in the order of the trials:
+
+==========================================  =======  =======  =======  ============
+Trial                                       Worst    Shift    Shift    Block delay,
+                                                     sigma    mean     20 and 10 mV
+==========================================  =======  =======  =======  ============
+landed design                               2.69 mV  1.11 mV  1.4 mV   167, 234 ns
+output stage and switched tail unit         1.80 mV  0.72 mV  1.2 mV   196, 271 ns
+as above, half unit on NL                   2.75 mV  0.71 mV  -0.2 mV
+L = 4 units, NB 200 nA, DAC L = 4           0.88 mV  0.41 mV  0.76 mV  199, 271 ns
+as above, L = 3 units                       1.65 mV  0.50 mV  0.85 mV  162, 224 ns
+L = 4 units, NB 250 nA (kept)               0.92 mV  0.40 mV  0.79 mV  176, 242 ns
+==========================================  =======  =======  =======  ============
+
+The trials are other draws of the same 20 seeds, since every change of the
+netlist moves the draws. On the extracted core the L = 4 design with a 200 nA
+NB line gave a decode latency of 224 ns at tt, against 215 ns for the landed
+comparator in the same layout, which is why the kept design has 250 nA. The
+comparator and DAC then draw about 4 uA against 1.54 uA.
+
+Hand-over from calibration to reception
+---------------------------------------
+
+A tag calibrates with the reader's carrier on, and the reader's first command
+opens with a falling edge. Until now READY rose on the edge where CAL fell, so
+DOUT showed the search's last decision for about 100 ns and then sat low under
+the steady carrier, and with the carrier off the kick of CAL's fall on VO
+(+44.8 mV at tt, past the half window) did the same. A falling edge cannot show
+on a DOUT that is already low.
+
+The logic now hands over in three clocks. On the edge of the last decision it
+keeps the code found but drives the DAC to full scale (31), with CAL still high,
+so the bypassed comparator decides '1' with about 15 LSB to spare. CAL falls on
+the next edge with the code still at 31, and the regenerative stage keeps '1'
+as the hysteresis returns, its window then shifted towards '1' by the push. The
+code found is applied on the edge after, which moves the window back without
+crossing the input, and READY rises one clock later. The trim outputs come
+from flops of their own, so the forced code is glitch free. READY now rises 45
+clocks after EN (30 with CAL_EN low). In the layout VO was moved away from the
+CAL and CALB tracks (Comparator and VO redrawn for their wire loads).
+
+The hand-over bench holds it: a 200 mV carrier from 0.2 us (a twentieth of
+915 MHz during calibration, then 915 MHz from 44 us, phase continuous), EN at
+1 us, and eight bits from 52 us that open with a '0'. Its post script counts
+DOUT's edges and its time low from READY to the first data edge, and reads
+each bit at 0.9 of its length. On the schematic at tt (L = 4 units, 200 nA NB
+line) it gave no edge, no time low and no bit error, with READY at 45.3 us.
+The push is (31 - c) LSB for a final code c, so a sample whose code ends high
+gets less of it. No row runs the hand-over over the mismatch samples (design
+review, Hand-over from calibration to reception).
+
+Operating point of the decode bench
+-----------------------------------
+
+With the fourth attempt's comparator the decode deck found no operating point
+on the schematic at tt: dynamic and true gmin stepping and source stepping all
+failed, and the transient operating point ran on for over ten minutes. The
+deck put the IP's supply behind a 1 mohm resistor for the cases without a
+supply resistance. With 1 ohm the operating point is found at once, and the
+drop is a few microvolts, so the default is now 1 ohm. The decode run at tt on
+the schematic (L = 4 units, 200 nA NB line) then gave no bit error, an eye of
+0.968 bit, a latency of 149 ns and 4.70 uA.
+
+Window of the comparator
+------------------------
+
+The half window must reject the largest lobe inside a run, plus the offset
+after trim, plus seven sigma of the noise at the comparator input, and pass
+the smallest edge pulse that must decode with enough overdrive for the
+comparator's delay. In the clean-clone CI run of commit CI_COMMIT (extracted
+core, fourth attempt) the largest lobe was 19.7 mV at 500 mV and h = 90 % at
+tt, the worst offset after trim 1.26 mV and the noise 0.82 mV rms, so the half
+window must be at least about 27 mV. The offset bench's window gave half
+windows of 36.3, 34.3 and 38.1 mV at tt, ss_cold and ff_hot.
+
+The pulses that must pass are smaller than the plan's rule allows for such a
+window (twice the half window):
+
+=====================================  =========  ==========  ==========
+Case, extracted core                   Pulse      Half window  Bit errors
+=====================================  =========  ==========  ==========
+200 mV, h = 20 %, tt                   95.7 mV    36.3 mV      0
+200 mV, h = 20 %, ff_hot               77.7 mV    38.1 mV      0
+200 mV, IREF 80 nA, ff_hot             64.9 mV    38.1 mV      0
+150 mV, h = 20 %, ff_hot               48.4 mV    38.1 mV      19
+200 mV, h = 10 %, tt                   46.7 mV    36.3 mV      19
+200 mV, h = 10 %, ff_hot               40.2 mV    38.1 mV      13
+200 mV, h = 10 %, ss_cold              57.8 mV    34.3 mV      0
+=====================================  =========  ==========  ==========
+
+(The half window is that of the offset bench, carrier off; IREF 80 nA also
+narrows it somewhat.) A pulse 10 mV beyond the trip point for about 150 ns does
+not trip the comparator, whose delay at 10 mV of overdrive is 242 ns on the
+block bench at tt. Passing the 150 mV and h = 10 % cases by the plan's rule
+needs a half window of about 20 to 24 mV, below the 27 mV that the lobe needs,
+so no fixed window serves both ends. A window that tracks the carrier level,
+which VB measures, is the answer that the plan names, and it is not built. We
+kept the window, which also keeps the hand-over's margin (design review,
+Hand-over from calibration to reception), and the decode_150mv row stays open.
+A trial with the input pair at W = 8 gave a half window of 29 mV at tt on the
+schematic but a block delay of 191 ns against 176 ns at 20 mV of overdrive,
+and it would have left the lobe with little margin at ss_cold, where the
+window is narrower, so it was not kept.
+
+Comparator speed on the extracted core
+--------------------------------------
+
+The decode bench's latency on the extracted core, in the clean-clone CI run of commit
+CI_COMMIT, was 205, 218 and 225 ns at tt, ss_cold and ff_hot, against
+267, 282 and 285 ns for the first drawn core, and 298 ns at ff_hot with IREF
+80 nA. The aim of 200 ns at tt is missed by 5 ns. The 4 Mb/s stretch row is
+now met at every corner (eyes of 0.47, 0.53 and 0.18 bit). The comparator and
+its DAC now draw about 4 uA, and the supply current at tt is 6.12 uA against
+the specification's 7 uA, so more current for speed is not free either.

@@ -223,8 +223,9 @@ project's own, in the sign-off configuration, and judge the extracted core.
        (1.46 mV), so a raw offset is corrected with an error of 7 to 30 % of
        itself, and the nominal offset after trim is mostly the half-LSB
        quantisation.
-     - none yet, it belongs to the open offset row.
-     - offset_mismatch, pending.
+     - One tail unit is switched off while CAL is high, which matches the
+       two steps (design notes, A fourth attempt on the offset after trim).
+     - offset_mismatch, met.
 
 Attack aid in the error amplifier
 ---------------------------------
@@ -284,8 +285,7 @@ Review of the drawn core
 
 The drawn core was reviewed from its cells, its layout and a clean-clone CI
 run, with decode runs on the extracted core at levels and corners that no row
-holds. Only the finding that the documents have already acted on is entered
-here so far.
+held then.
 
 .. list-table::
    :header-rows: 1
@@ -300,12 +300,107 @@ here so far.
      - Decode bench at ff_hot, 150 mV, h = 20 %, extracted core: 13 of 32
        bits wrong with every edge pulse at 47.6 mV against a 34.9 mV half
        window, because the extracted comparator is slower than the
-       schematic's. The README gave 150 to 500 mV from schematic runs.
+       schematic's (NL and NR carried 48 fF of wiring each). The README gave
+       150 to 500 mV from schematic runs.
      - high
-     - The README and the datasheet now give 200 to 500 mV for the
-       extracted core and mark the lower ends as schematic figures. The
-       comparator's speed, the delay at small overdrive on its block bench
-       and a row of the project's own at ff_hot and 150 mV are not built yet.
-     - the decode rows at 200 mV at every corner and decode_500mv at tt; the
-       model's BER map, which fails at ff_hot and 150 mV as the transistors
-       did. The row at 150 mV is open.
+     - The steering switches stand beside the load units, and NL and NR
+       carry 22 fF each. The comparator runs at 2.5 times the bias, and its
+       block bench prints the delay at 10 mV of overdrive. The README and the
+       datasheet give 200 to 500 mV, measured on the extracted core. The
+       window is kept (design notes, Window of the comparator).
+     - decode_150mv at ff_hot, open: 19 of 32 bits wrong, with a pulse of
+       48.4 mV against a half window of about 38 mV. The decode rows at
+       200 mV at every corner are met.
+   * - D2
+     - Offset bench, 20 samples at tt, extracted core: sample 18 went from
+       1.86 mV before trim to 6.35 mV after, and with no mismatch the two
+       modes differed by about 1.4 mV.
+     - high
+     - The offset bench prints each run's CAL-mode threshold, the shift
+       between the modes and the final code, and an offset budget on the
+       comparator block bench names each device's share (design notes,
+       Offset budget of the comparator). The fourth attempt acts on the
+       output stage, the loads' gm/ID and the trim step in CAL (design notes,
+       A fourth attempt on the offset after trim).
+     - offset_mismatch, met on the extracted core at tt: worst sample
+       1.26 mV, shift sigma 0.32 mV.
+   * - D3
+     - A 200 mV carrier on through calibration, extracted core at tt and
+       ss_cold: DOUT was high for about 100 ns at READY, then low for 6 us
+       with the carrier high. With the carrier off, CAL falling kicked
+       VO - VAV to +44.8, +31.6 and +61.5 mV at tt, ss_cold and ff_hot, past
+       the half window.
+     - high
+     - The logic drives the DAC to full scale with CAL high for one clock,
+       lowers CAL with the code still there, then applies the code found and
+       raises READY a clock later, so the comparator enters reception at '1'.
+       VO is routed away from the CAL and CALB tracks (0.43 fF to them all
+       against 8.4 fF).
+     - handover_edges, handover_high and handover_bits at every corner: a
+       200 mV carrier from before EN, no DOUT edge and no time low from READY
+       to the first data edge, and eight bits that open with a '0'.
+   * - D4
+     - Decode bench at ff_hot, 200 mV, IREF 80 nA, extracted core: every bit
+       right, but the smallest pulse was 1.79 times the half window, the
+       latency 415 ns and the eye 0.72 bit.
+     - medium
+     - The port tables give IREF as 100 nA within +-20 %.
+     - decode_iref_low and decode_iref_low_eye at ff_hot with IREF 80 nA.
+
+Hand-over from calibration to reception
+---------------------------------------
+
+The hand-over above (D3) was reviewed from the specification and the plan
+alone, with the failing case and the proposed sequence, by working the clock
+edges and the kicks through at each corner. Findings H1, H2 and H4 are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The push that holds '1' when CAL falls is (31 - c) LSB for a final code
+       c, not a fixed 16 LSB. A sample whose code ends at 24 or more gets at
+       most 7 LSB, and at 31 none, so the state at READY would be left to the
+       kick and to noise.
+     - high
+     - Not built. A preset unit of its own, used only in the hand-over, would
+       make the push independent of the code. With the fourth attempt's LSB
+       of 1.06 mV the 20 samples' codes at tt lie from 13 to 18 on the
+       schematic, so the push is at least 13 LSB there.
+     - handover rows, without mismatch. No row runs the hand-over over the
+       mismatch samples.
+   * - H2
+     - CAL's fall both restores the hysteresis and opens the calibration
+       short, so the kick on VO arrives while the latch is forming, held only
+       by the push.
+     - medium
+     - Not built: the bypass and the short share CAL, and the error
+       amplifier's boost is cut on the same edge. Separate edges for the
+       three would need more control lines into the core.
+     - handover rows at every corner.
+   * - H3
+     - A target of under 0.5 fF from VO to every CAL and CALB net counts the
+       short's own gate overlap, which the layout cannot remove.
+     - low
+     - The target is taken for wiring. The extracted total is 0.43 fF.
+     - the extracted core in every bench.
+   * - H4
+     - The decode rows at 150 mV and with IREF 20 % low at ff_hot call for a
+       smaller half window, which would leave less margin to hold '1' at the
+       hand-over.
+     - high
+     - The window is kept (design notes, Window of the comparator), so the
+       hand-over keeps its margin.
+     - decode_150mv, decode_iref_low and the handover rows.
+   * - H5
+     - A reader's edge during the three hand-over clocks is lost.
+     - low
+     - The datasheet states that decoding starts with the first falling edge
+       after READY.
+     - none needed.

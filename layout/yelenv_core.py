@@ -33,6 +33,7 @@ MIRROR_FINGER = 5.0         # every finger of M3, XMR and XMP
 MIRROR_L = 0.5
 M3_UNITS = 10
 M3_FINGERS = 3
+COPY_FINGERS = 5            # XMP
 SHORT_W = 6.0               # XTN and XTP
 SHORT_FINGERS = 2
 SHORT_L = 0.15
@@ -65,17 +66,19 @@ COMPARATOR_PAIR_L = 2.0
 COMPARATOR_TAIL_UNITS = 10
 COMPARATOR_TAIL_W = 10.0
 COMPARATOR_TAIL_L = 2.0
+TAIL_SWITCH_W = 1.0         # XMTS
 COMPARATOR_LOAD_W = 0.5
-COMPARATOR_LOAD_L = 2.0
+COMPARATOR_LOAD_L = 4.0
 DIODE_UNITS = 4             # load units per side
 CROSS_UNITS = 5
 HYSTERESIS_UNITS = 2
-OUTPUT_UNITS = 2
-LOAD_COLUMNS = 7            # load units per side in one row
+OUTPUT_UNITS = 4            # XMOL and XMOR, fingers of OUTPUT_W x OUTPUT_L each
+OUTPUT_W = 0.5
+OUTPUT_L = 4.0
 GATE_SWITCH_W = 0.42
 COMPARATOR_CLAMP_W = 1.0
-OUTPUT_MIRROR_W = 1.0
-OUTPUT_MIRROR_L = 1.0
+OUTPUT_MIRROR_W = 2.0
+OUTPUT_MIRROR_L = 4.0
 COMPARATOR_INVERTER_N_W = 0.42
 COMPARATOR_INVERTER_P_W = 0.84
 COMPARATOR_LOGIC_L = 0.15
@@ -83,9 +86,10 @@ COMPARATOR_LOGIC_L = 0.15
 # trim DAC
 BITS = 5
 UNIT_W = 1.65
-UNIT_L = 2.0
-ARRAY_ROWS = 4              # ARRAY_ROWS * ARRAY_COLUMNS == 2 ** BITS, half-LSB unit included
-ARRAY_COLUMNS = 8
+UNIT_L = 4.0
+# Eight rows of four: a row of eight units at L = 4 would be wider than the load rows.
+ARRAY_ROWS = 8              # ARRAY_ROWS * ARRAY_COLUMNS == 2 ** BITS, half-LSB unit included
+ARRAY_COLUMNS = 4
 STEER_W = 0.42
 STEER_L = 0.5
 
@@ -144,13 +148,20 @@ def _row(start, stop, size, pitch):
 # Transistors
 
 SD = 0.29                   # source/drain strip between gates
+BARE_BAR = (0.075, 0.225)   # a bar without contacts: its bottom and top above the diffusion
 
 
-def mos(kind, w, l, fingers=1):
-    return _cached(_name(kind, "w", w, "l", l, "f", fingers), lambda cell: _draw_mos(cell, kind, w, l, fingers))
+def mos(kind, w, l, fingers=1, contacts=True, split=False):
+    """Without contacts, the fingers' poly bar has no contact of its own: whoever places the device
+    draws one where its net leaves (gate_contact), and pins["g"] is the poly bar. Split, each finger
+    is a device of its own with its own gate contact, pins["g0"].., sharing the strips between them."""
+    name = _name(kind, "w", w, "l", l, "f", fingers) + ("" if contacts else "_bare") + ("_split" if split else "")
+    device = _cached(name, lambda cell: _draw_mos(cell, kind, w, l, fingers, contacts, split))
+    device.contacts = contacts
+    return device
 
 
-def _draw_mos(cell, kind, w, l, fingers):
+def _draw_mos(cell, kind, w, l, fingers, contacts=True, split=False):
     pfet = kind == "pfet"
     edge = 0.2 if pfet else 0.135
     pitch = l + SD
@@ -162,18 +173,37 @@ def _draw_mos(cell, kind, w, l, fingers):
     # gate contacts in one row, licon.9 keeps them 0.11 clear of psdm
     contact = y1 + (0.235 if pfet else 0.19)
     centres = [x0 + SD + i * pitch + l / 2 for i in range(fingers)]
+    # A bare bar is a thin strip 0.075 clear of the diffusion (poly.4); gate_contact adds a tab.
+    top = contact + 0.25 if contacts else y1 + BARE_BAR[1]
     for x in centres:
-        rect(cell, "poly", x - l / 2, y0 - 0.13, x + l / 2, contact + 0.25)
-        rect(cell, "licon", x - 0.085, contact, x + 0.085, contact + 0.17)
-        rect(cell, "mcon", x - 0.085, contact, x + 0.085, contact + 0.17)
-    rect(cell, "poly", min(centres[0] - l / 2, centres[0] - 0.135), contact - 0.08,
-         max(centres[-1] + l / 2, centres[-1] + 0.135), contact + 0.25)
-    rect(cell, "npc", centres[0] - 0.185, contact - 0.1, centres[-1] + 0.185, contact + 0.27)
-    reach = 0.25 if fingers == 1 else 0.165
-    rect(cell, "li", centres[0] - reach, contact, centres[-1] + reach, contact + 0.17)
-    reach = 0.23 if fingers == 1 else 0.145
-    pins = {"g": (snap(centres[0] - reach), snap(contact - 0.03), snap(centres[-1] + reach), snap(contact + 0.2))}
-    rect(cell, "met1", *pins["g"])
+        rect(cell, "poly", x - l / 2, y0 - 0.13, x + l / 2, top)
+        if contacts:
+            rect(cell, "licon", x - 0.085, contact, x + 0.085, contact + 0.17)
+            rect(cell, "mcon", x - 0.085, contact, x + 0.085, contact + 0.17)
+    bar = (snap(min(centres[0] - l / 2, centres[0] - 0.135)), snap(contact - 0.08 if contacts else y1 + BARE_BAR[0]),
+           snap(max(centres[-1] + l / 2, centres[-1] + 0.135)), snap(top))
+    if split:
+        # each finger keeps its own head, contact and pad, as a single-finger device has; li pads
+        # 0.5 wide at the finger pitch need l of 0.38 or more
+        assert contacts and l >= 0.38
+        pins = {}
+        for i, x in enumerate(centres):
+            rect(cell, "npc", x - 0.185, contact - 0.1, x + 0.185, contact + 0.27)
+            rect(cell, "li", x - 0.25, contact, x + 0.25, contact + 0.17)
+            pins[f"g{i}"] = (snap(x - 0.23), snap(contact - 0.03), snap(x + 0.23), snap(contact + 0.2))
+            rect(cell, "met1", *pins[f"g{i}"])
+        pins["g"] = (pins["g0"][0], pins["g0"][1], pins[f"g{fingers - 1}"][2], pins["g0"][3])
+    elif contacts:
+        rect(cell, "poly", *bar)
+        rect(cell, "npc", centres[0] - 0.185, contact - 0.1, centres[-1] + 0.185, contact + 0.27)
+        reach = 0.25 if fingers == 1 else 0.165
+        rect(cell, "li", centres[0] - reach, contact, centres[-1] + reach, contact + 0.17)
+        reach = 0.23 if fingers == 1 else 0.145
+        pins = {"g": (snap(centres[0] - reach), snap(contact - 0.03), snap(centres[-1] + reach), snap(contact + 0.2))}
+        rect(cell, "met1", *pins["g"])
+    else:
+        rect(cell, "poly", *bar)
+        pins = {"g": bar, "gc": (bar[0], snap(contact), bar[2], snap(contact + 0.17)), "gb": bar}
 
     # source/drain strips, li held 0.17 below the gate li
     licons = _row(y0 + 0.06, y1 - 0.06, 0.17, 0.34)
@@ -202,12 +232,26 @@ def _draw_mos(cell, kind, w, l, fingers):
     return (width, height), pins
 
 
-def nfet(w, l, fingers=1):
-    return mos("nfet", w, l, fingers)
+def nfet(w, l, fingers=1, contacts=True, split=False):
+    return mos("nfet", w, l, fingers, contacts, split)
 
 
-def pfet(w, l, fingers=1):
-    return mos("pfet", w, l, fingers)
+def pfet(w, l, fingers=1, contacts=True, split=False):
+    return mos("pfet", w, l, fingers, contacts, split)
+
+
+def gate_contact(cell, band, x, bar):
+    """A contact from a bare poly bar to a met1 pad at x, on a poly tab out of the bar; band is the
+    licon row, bar the poly bar (both placed, so either may lie above the other). Returns the pad."""
+    y0, y1 = band[1], band[3]
+    rect(cell, "poly", x - 0.165, min(y0 - 0.08, bar[1]), x + 0.165, max(y1 + 0.08, bar[3]))
+    rect(cell, "licon", x - 0.085, y0, x + 0.085, y1)
+    rect(cell, "mcon", x - 0.085, y0, x + 0.085, y1)
+    rect(cell, "npc", x - 0.185, y0 - 0.1, x + 0.185, y1 + 0.1)
+    rect(cell, "li", x - 0.25, y0, x + 0.25, y1)
+    pad = (snap(x - 0.23), snap(y0 - 0.03), snap(x + 0.23), snap(y1 + 0.03))
+    rect(cell, "met1", *pad)
+    return pad
 
 
 def box(pin):
@@ -547,7 +591,8 @@ def draw_detector(lib=None):
     diode = pfet(MIRROR_FINGER, MIRROR_L, 2)
     half = [m3] * (M3_UNITS // 2)
     mirror = ([dummy] + half + [(diode, "IREF:mirror", ["rail", "gate", "rail"])] + half
-              + [(diode, "IREF:mirror", ["rail", "NBS:top", "rail"]), dummy,
+              + [(pfet(MIRROR_FINGER, MIRROR_L, COPY_FINGERS), "IREF:mirror", alternate(COPY_FINGERS, "rail", "NBS:top")),
+                 dummy,
                  (pfet(short_w, SHORT_L, SHORT_FINGERS), "CALB_DET:upper", alternate(SHORT_FINGERS, "VAV:top", "VO:top")),
                  (pfet(NBS_SWITCH_W, DETECTOR_LOGIC_L), "ENB_REF:upper", ["NBS:top", "NB:top"]),
                  (pfet(DETECTOR_INVERTER_P_W, DETECTOR_LOGIC_L), "CAL:upper", ["rail", "CALB_DET:top"]),
@@ -586,8 +631,9 @@ def draw_detector(lib=None):
     # n-tap, then the mirror row with its gates down
     vdd_top, y = part.tap("n", taps, 0.0)
     mirror_gate = y - MARGIN - max(height(spec[0]) for spec in mirror)
-    for level, name in enumerate(["VAV:top", "NB:top", "CALB_DET:top", "VO:top", "CALB_AMP:top",
-                                  "ENB_AMP:top", "NBS:top", "ENB_REF:top"]):
+    # VO on the outermost level, beside a static net, not between the CALB tracks
+    for level, name in enumerate(["VAV:top", "NB:top", "CALB_DET:top", "CALB_AMP:top",
+                                  "ENB_AMP:top", "NBS:top", "ENB_REF:top", "VO:top"]):
         part.track(name, mirror_gate + 0.5 + level * DETECTOR_PITCH)
     part.row(mirror, 0.0, mirror_gate, False, vdd_top)
 
@@ -636,6 +682,8 @@ def finish_detector(part, taps):
         if track.to == "column" and track.net not in nets:
             nets.append(track.net)
     nets += [net for net in ("VDD", "VSS") if net not in nets]
+    # VO's riser outermost, past the supplies, so no CAL or CALB riser runs beside it
+    nets = [net for net in nets if net != "VO"] + ["VO"]
     riser = {net: snap(column + 0.6 + i * RISER_PITCH) for i, net in enumerate(nets)}
     spans = {net: [] for net in nets}
     pins = {net: [] for net in DETECTOR_PINS}
@@ -704,7 +752,14 @@ SPACE = 0.3                 # two tracks in line
 TRUNK_PITCH = 0.9           # met3 trunks
 TRUNK = 0.5                 # covers the via2 pad
 PIN_BAND = 1.0
+PIN_ROOM = 5.0              # added on the left, where the trunks of VAV, NB, TRIM and CAL pass the core
 COMPARATOR_PINS = ["VDD", "VSS", "VAV", "VO", "NB", "CAL", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "DOUTA"]
+CORE_ROWS = ("SW", "PAIR", "P1", "P2")  # rows whose channels hold NL and NR
+FAST = ("NL", "NR", "GL", "GR")         # the first stage's nodes, which no other trunk crosses
+SENSITIVE = {"O1": 2, "ON": 2, "VO": 4}    # trunks that keep this many pitches from other nets' trunks
+LOCAL = "@"                 # a strip joined to its own gate bar, or "@k": a gate joined to strip k
+ALL = "*"                   # a planned trunk that joins every channel of its net
+STUB = 0.23                 # met1 stub from a gate bar
 
 
 def outline(device):
@@ -721,48 +776,88 @@ def middle(pin):
 
 
 class Row:
-    """Devices side by side with every gate bar on one side; an item is (device, gate net, strip nets)."""
+    """Devices side by side with every gate bar on one side; an item is (device, gate, strip nets).
 
-    def __init__(self, core, left=(), right=(), gates_up=True):
+    The gate is a net, None, "TIE" (a dummy), LOCAL + "k" (the bar joined to strip k, so a diode
+    reaches its net through the strip alone), (net, x): the stub leaves the bar at x from the axis
+    instead of its middle, or a list of nets, one a finger of a split device. A strip net LOCAL joins
+    the strip to the device's own bar. The core is centred on the axis, moved by offset; side items
+    stand side_gap apart, or a full gap before the items in spaced.
+    """
+
+    def __init__(self, core, left=(), right=(), gates_up=True, name=None, offset=0.0, gap=GAP, side_gap=None,
+                 spaced=()):
         self.core = list(core)
         self.left = list(left)
         self.right = list(right)
         self.gates_up = gates_up
+        self.name = name
+        self.offset = offset
+        self.gap = gap
+        self.side_gap = gap if side_gap is None else side_gap
         self.items = self.left + self.core + self.right
+        self.spaced = {id(item) for item in spaced}     # side items with a full gap before them
 
-    @staticmethod
-    def length(items):
-        return sum(outline(item[0])[2] - outline(item[0])[0] for item in items) + GAP * max(len(items) - 1, 0)
+    def length(self, items, gap=None):
+        gap = self.gap if gap is None else gap
+        extra = sum(self.gap - gap for item in items[1:] if id(item) in self.spaced)
+        return sum(outline(item[0])[2] - outline(item[0])[0] for item in items) + gap * max(len(items) - 1, 0) + extra
 
     def span(self):
-        sides = [self.length(side) + GAP for side in (self.left, self.right) if side]
-        return self.length(self.core) + 2 * max(sides + [0])
+        sides = [self.length(side, self.side_gap) + self.gap for side in (self.left, self.right) if side]
+        return self.length(self.core) + 2 * max(sides + [0]) + 2 * abs(self.offset)
 
     def height(self):
         return max(outline(item[0])[3] - outline(item[0])[1] for item in self.items)
 
     def starts(self, axis):
         # the core is centred on the axis, so mirrored cores stay mirrored
-        x = axis - self.length(self.core) / 2 - (self.length(self.left) + GAP if self.left else 0)
+        x = axis + self.offset - self.length(self.core) / 2
+        x -= self.length(self.left, self.side_gap) + self.gap if self.left else 0
         starts = []
-        for item in self.items:
+        for index, item in enumerate(self.items):
             starts.append(snap(x))
-            x += outline(item[0])[2] - outline(item[0])[0] + GAP
+            following = self.items[index + 1] if index + 1 < len(self.items) else None
+            inside = index < len(self.left) - 1 or index >= len(self.left) + len(self.core)
+            spaced = following is not None and id(following) in self.spaced
+            x += outline(item[0])[2] - outline(item[0])[0] + (self.side_gap if inside and not spaced else self.gap)
         return starts
 
+    @staticmethod
+    def stub_x(bar, gate, axis):
+        return snap(axis + gate[1]) if isinstance(gate, tuple) else middle(bar)
+
+    @staticmethod
+    def gate_net(gate):
+        if isinstance(gate, list):
+            return None
+        if isinstance(gate, tuple):
+            return gate[0]
+        if gate in (None, "TIE") or gate.startswith(LOCAL):
+            return None
+        return gate
+
     def pins(self, axis):
-        """(net, x, side) of every gate and strip; side is +1 for up and -1 for down."""
+        """(net, x, side) of every gate and strip that meets a channel; side is +1 for up and -1 for down."""
         up = 1 if self.gates_up else -1
         found = []
         for item, x in zip(self.items, self.starts(axis)):
             device, gate, nets = item
             dx = x - outline(device)[0]
-            if gate not in (None, "TIE"):
-                found.append((gate, snap(middle(device.pins["g"]) + dx), up))
-            for index, net in enumerate(nets):
-                if net is not None:
-                    found.append((net, snap(middle(device.pins[f"sd{index}"]) + dx), -up))
+            net = self.gate_net(gate)
+            if net:
+                bar = [v + dx if i % 2 == 0 else v for i, v in enumerate(device.pins["g"])]
+                found.append((net, self.stub_x(bar, gate, axis), up))
+            if isinstance(gate, list):
+                found += [(g, snap(middle(device.pins[f"g{i}"]) + dx), up) for i, g in enumerate(gate)]
+            for index, strip in enumerate(nets):
+                if strip is not None and strip != LOCAL:
+                    found.append((strip, snap(middle(device.pins[f"sd{index}"]) + dx), -up))
         return found
+
+    def xs(self, net, side, axis=0.0):
+        """x of the pins of a net on one side (+1 up, -1 down)."""
+        return sorted(x for n, x, s in self.pins(axis) if n == net and s == side)
 
 
 def dac_map():
@@ -781,6 +876,17 @@ def dac_map():
 
 
 def comparator_rows():
+    """The rows from the bottom up, the planned met3 trunks, and the nets split in a channel.
+
+    NL and NR are the first stage's load nodes, whose capacitance sets the comparator's delay. Each
+    keeps to one half of the core, NL left and NR right, with a trunk near the middle, and they meet
+    only where the circuit crosses them. The load units of one gate net are the fingers of one
+    device, so a gate net is one bar and a drain net a few strips. The DAC's steering switches sit
+    in the switch row beside the gate switches, NL's on the left and NR's on the right, across one
+    channel from the input pair, and only the unit currents C0..C4 and CC run down to the array. No
+    other trunk crosses the core, and VO and VAV reach the pair's gates from the two sides by a
+    channel of their own under a VSS rail. The output stage sits on top, the logic below.
+    """
     n_logic = nfet(COMPARATOR_INVERTER_N_W, COMPARATOR_LOGIC_L)
     p_logic = pfet(COMPARATOR_INVERTER_P_W, COMPARATOR_LOGIC_L)
 
@@ -797,142 +903,385 @@ def comparator_rows():
 
     array = [[dummy] + [(unit, "NB", [nets[r, c], middle_net(nets[r, c]), "VSS"]) for c in range(ARRAY_COLUMNS)]
              + [dummy] for r in range(ARRAY_ROWS)]
-    sequence = ["VSS", Row(full, gates_up=True)]
+    sequence = ["VSS", Row(full, gates_up=True, name="DUMMY0")]
     for r, core in enumerate(array):
         gates_up = r % 2 == 1
         if gates_up:
             sequence.append("VSS")
-        sequence.append(Row(core, gates_up=gates_up))
-    sequence += [Row(full, gates_up=ARRAY_ROWS % 2 == 1), "VSS"]
+        sequence.append(Row(core, gates_up=gates_up, name=f"ARRAY{r}"))
+    sequence += [Row(full, gates_up=ARRAY_ROWS % 2 == 1, name="DUMMY1"), "VSS"]
 
-    # tail under the pair, the comparator's mirror and the inverters beside it
-    mirror = nfet(OUTPUT_MIRROR_W, OUTPUT_MIRROR_L)
-    inverters = [(mirror, "ON", ["VSS", "ON"]), (mirror, "ON", ["VSS", "O1"]), (n_logic, "CAL", ["VSS", "CALB_C"]),
-                 (n_logic, "O1", ["VSS", "O2"]), (n_logic, "O2", ["VSS", "DOUTA"])]
-    inverters += [(n_logic, f"TRIM{bit}", ["VSS", f"TRIM{bit}B"]) for bit in range(BITS)]
-    inverters.append((n_logic, "CAL", ["VSS", "CALB_D"]))
-    half = (len(inverters) + 1) // 2
+    # tail, with the control inverters' nfets on the left and their pfets in the row above, so
+    # that the control nets stay under the core and on VO's far side
+    # The inverters' nfets keep the pitch of their pfets, so each pfet's gate lies over its nfet's.
+    # A VSS rail above the tail keeps its top within LU.2's reach of a substrate tap.
+    # XMT9, the unit switched off during CAL, is the tail's first finger with its drain on an outer
+    # strip of its own (TS); its switch XMTS stands between it and the CALB_C inverter.
     tail = nfet(COMPARATOR_TAIL_W, COMPARATOR_TAIL_L, COMPARATOR_TAIL_UNITS)
-    strips = ["VSS" if i % 2 == 0 else "TAIL" for i in range(COMPARATOR_TAIL_UNITS + 1)]
-    sequence += [Row([(tail, "NB", strips)], inverters[:half], inverters[half:], gates_up=True), "VSS"]
+    strips = ["TS"] + ["VSS" if i % 2 else "TAIL" for i in range(1, COMPARATOR_TAIL_UNITS + 1)]
+    controls = [(f"TRIM{bit}", f"TRIM{bit}B") for bit in reversed(range(BITS))] + [("CAL", "CALB_D"), ("CAL", "CALB_C")]
+    n_left = [(n_logic, a, ["VSS", b]) for a, b in controls]
+    tail_switch = (nfet(TAIL_SWITCH_W, COMPARATOR_LOGIC_L), "CALB_C", ["TAIL", "TS"])
+    pitch = outline(p_logic)[2] - outline(n_logic)[2] + GAP
+    tails = Row([(tail, "NB", strips)], n_left + [tail_switch], [], gates_up=True, name="TAIL", side_gap=pitch,
+                spaced=[tail_switch])
+    starts = tails.starts(0.0)
+    shift = middle(n_logic.pins["g"]) - middle(p_logic.pins["g"])
+    logic = Row([], [(p_logic, a, [b, "VDD"]) for a, b in controls], gates_up=False, name="LOGIC")
+    logic.fixed = [snap(x + shift) for x in starts[:len(controls)]]
+    sequence += [tails, "VSS", logic, "VDD"]
 
-    # input pair ABBA between the mirrored switches and clamps, the DAC's steering switches outside
-    pair = nfet(COMPARATOR_PAIR_FINGER, COMPARATOR_PAIR_L)
+    # switches, gates down: the hysteresis gate switches in the middle, each pair with NL on its
+    # left and NR on its right, the steering switches outside them, abutted
+    # Left to right: the NL strips of XMGRX, XMGLD and XMCR, then XMCR's, XMGRD's and XMGLX's NR
+    # strips, so no stub of one of NL and NR crosses the other's track in the shared channel.
     switch = nfet(GATE_SWITCH_W, COMPARATOR_LOGIC_L)
-    clamp = nfet(COMPARATOR_CLAMP_W, COMPARATOR_LOGIC_L)
-    core = [(switch, "CAL", ["NL", "GL"]), (switch, "CALB_C", ["NR", "GL"]), (clamp, "NL", ["NR", "NL"]),
-            (pair, "VAV", ["TAIL", "NL"]), (pair, "VO", ["TAIL", "NR"]),
-            (pair, "VO", ["NR", "TAIL"]), (pair, "VAV", ["NL", "TAIL"]),
-            (clamp, "NR", ["NR", "NL"]), (switch, "CALB_C", ["GR", "NL"]), (switch, "CAL", ["GR", "NR"])]
     steer = nfet(STEER_W, STEER_L)
-    switches = []
-    for bit in range(BITS):
-        switches += [(steer, f"TRIM{bit}", ["NL", f"C{bit}"]), (steer, f"TRIM{bit}B", [f"C{bit}", "NR"])]
-    switches += [(steer, "CAL", ["NR", "CC"]), (steer, "CALB_D", ["CC", "VDD"])]
-    half = len(switches) // 2
-    sequence.append(Row(core, switches[:half], switches[half:], gates_up=True))
+    clamp = nfet(COMPARATOR_CLAMP_W, COMPARATOR_LOGIC_L)
+    bridges = [(switch, "CALB_C", ["NL", "GR"]), (switch, "CAL", ["NL", "GL"]), (clamp, LOCAL + "1", ["NL", "NR"]),
+               (switch, "CAL", ["GR", "NR"]), (switch, "CALB_C", ["GL", "NR"])]
+    # The steering switches of bits 1 and 2, and of 3 and 4, are the two fingers of one diffusion
+    # about their shared drain, and bit 0's stands alone next to the gate switches; XMSCN and XMSCV
+    # share CC at the right end, by the VDD spine, a gap clear of C4. The others abut unit current to
+    # unit current, so NL and NR face only their own devices' unit currents.
+    assert BITS % 2 == 1
+    pair_of = nfet(STEER_W, STEER_L, 2, split=True)
+    steer_left, steer_right = [(steer, "TRIM0", ["C0", "NL"])], [(steer, "TRIM0B", ["NR", "C0"])]
+    for bit in range(1, BITS, 2):
+        a, b = f"C{bit}", f"C{bit + 1}"
+        steer_left.insert(0, (pair_of, [f"TRIM{bit + 1}", f"TRIM{bit}"], [b, "NL", a]))
+        steer_right.append((pair_of, [f"TRIM{bit}B", f"TRIM{bit + 1}B"], [a, "NR", b]))
+    switched = (pair_of, ["CAL", "CALB_D"], ["NR", "CC", "VDD"])
+    steer_right.append(switched)
+    # XMCR stands a little right of XMCL above it, so that its NR stub clears XMCL's NL stub
+    # (NL's track lies under NR's in the shared channel).
+    switches = Row(bridges, steer_left, steer_right, gates_up=False, name="SW", side_gap=0.0, offset=0.05,
+                   spaced=[switched])
 
-    # load units, counted from the centre out, the right side mirroring the left
-    load = pfet(COMPARATOR_LOAD_W, COMPARATOR_LOAD_L)
-    kinds = ["diode"] * DIODE_UNITS + ["cross"] * CROSS_UNITS + ["hysteresis"] * HYSTERESIS_UNITS \
-        + ["output"] * OUTPUT_UNITS
-    left_unit = {"diode": ("NL", "NL"), "cross": ("NR", "NL"), "hysteresis": ("GL", "NL"), "output": ("NL", "O1")}
-    right_unit = {"diode": ("NR", "NR"), "cross": ("NL", "NR"), "hysteresis": ("GR", "NR"), "output": ("NR", "ON")}
-    p_inverters = [[(p_logic, "CAL", ["VDD", "CALB_C"]), (p_logic, "O1", ["VDD", "O2"])],
-                   [(p_logic, "O2", ["VDD", "DOUTA"])],
-                   [(p_logic, f"TRIM{bit}", ["VDD", f"TRIM{bit}B"]) for bit in range(3)],
-                   [(p_logic, f"TRIM{bit}", ["VDD", f"TRIM{bit}B"]) for bit in range(3, BITS)]
-                   + [(p_logic, "CAL", ["VDD", "CALB_D"])]]
-    for index, start in enumerate(range(0, len(kinds), LOAD_COLUMNS)):
-        chunk = kinds[start:start + LOAD_COLUMNS]
-        left = [(load, left_unit[k][0], ["VDD", left_unit[k][1]]) for k in reversed(chunk)]
-        right = [(load, right_unit[k][0], [right_unit[k][1], "VDD"]) for k in chunk]
-        extra = p_inverters[2 * index:2 * index + 2] if index < 2 else [[], []]
-        if index % 2 == 1:
-            sequence.append("VDD")
-        sequence.append(Row(left + right, *extra, gates_up=index % 2 == 1))
-    return sequence
+    # input pair, gates up, facing the switches across one channel: each side two fingers about
+    # its drain, NL left and NR right, the other clamp between them
+    # The pair is side by side rather than ABBA: its offset is trimmed, and ABBA would take NL's
+    # track across NR's drain.
+    pair = nfet(COMPARATOR_PAIR_FINGER, COMPARATOR_PAIR_L, 2, contacts=False)
+    pairs = Row([(pair, "VAV", ["TAIL", "NL", "TAIL"]), (clamp, LOCAL + "0", ["NL", "NR"]),
+                 (pair, "VO", ["TAIL", "NR", "TAIL"])], gates_up=True, name="PAIR")
+    # the gates leave at the outer ends, so VAV and VO keep clear of NL's and NR's trunks
+    starts, bar = pairs.starts(0.0), pair.pins["g"]
+    vav = snap(starts[0] - outline(pair)[0] + bar[0] + 0.165)
+    vo = snap(starts[2] - outline(pair)[0] + bar[2] - 0.165)
+    pairs.items[0] = (pair, ("VAV", vav), pairs.items[0][2])
+    pairs.items[2] = (pair, ("VO", vo), pairs.items[2][2])
+
+    # load units, the units of one gate net as fingers of one device
+    # P1, gates down: the NL-gated units (output pfets, diodes, cross-coupled), then NR's hysteresis
+    # units. P2, gates up, its mirror image: NL's hysteresis units, then the NR-gated units. So NR's
+    # drains meet P1's upper channel only and NL's P2's lower one, across a VDD rail.
+    # The bars are bare poly with one contact where the net leaves, or over a diode's drain.
+    # The output pfets are more fingers of the same device while they have the load units' size.
+    assert DIODE_UNITS % 2 == 0 and OUTPUT_UNITS % 2 == 0
+    merged = (OUTPUT_W, OUTPUT_L) == (COMPARATOR_LOAD_W, COMPARATOR_LOAD_L)
+    fingers = DIODE_UNITS + CROSS_UNITS + (OUTPUT_UNITS if merged else 0)
+    load = pfet(COMPARATOR_LOAD_W, COMPARATOR_LOAD_L, fingers, contacts=False)
+    hysteresis = pfet(COMPARATOR_LOAD_W, COMPARATOR_LOAD_L, HYSTERESIS_UNITS, contacts=False)
+    output = pfet(OUTPUT_W, OUTPUT_L, OUTPUT_UNITS, contacts=False)
+
+    def strips(drain, out):
+        head = alternate(OUTPUT_UNITS, "VDD", out)[:-1] if merged else []
+        return head + [LOCAL if i % 2 else "VDD" for i in range(DIODE_UNITS)] + alternate(CROSS_UNITS, "VDD", drain)
+
+    p1 = [(load, "NL", strips("NR", "O1")), (hysteresis, "GR", alternate(HYSTERESIS_UNITS, "VDD", "NR"))]
+    p2 = [(hysteresis, "GL", alternate(HYSTERESIS_UNITS, "VDD", "NL")), (load, "NR", strips("NL", "ON")[::-1])]
+    if not merged:
+        p1.insert(0, (output, "NL", alternate(OUTPUT_UNITS, "VDD", "O1")))
+        p2.append((output, "NR", alternate(OUTPUT_UNITS, "VDD", "ON")))
+    # the output inverters' pfets at P2's outer end, beside O1
+    p1 = Row(p1, gates_up=False, name="P1")
+    p2 = Row(p2, [(p_logic, "O2", ["DOUTA", "VDD"]), (p_logic, "O1", ["O2", "VDD"])], gates_up=True, name="P2")
+
+    # output stage on top, above its own VSS rail: the inverters' nfets and the mirror, O1's on
+    # the left by O1's trunk; ON crosses over to the mirror in this row's gate channel, far from
+    # the first stage
+    mirror = nfet(OUTPUT_MIRROR_W, OUTPUT_MIRROR_L)
+    out = Row([], [(n_logic, "O2", ["VSS", "DOUTA"]), (n_logic, "O1", ["VSS", "O2"]),
+                   (mirror, "ON", ["VSS", "O1"]), (mirror, "ON", ["VSS", LOCAL])], gates_up=True, name="OUT")
+    x = p2.starts(0.0)[0]
+    out.fixed = []
+    for item in out.items:
+        out.fixed.append(snap(x))
+        x += outline(item[0])[2] - outline(item[0])[0] + GAP
+    sequence += [switches, pairs, "VSS", p1, "VDD", p2, "VSS", out]
+
+    # trunks: NL's and NR's apart, each at a diode's contact inside its drain track in the other
+    # load row; GL between them, where neither load row has a drain track; GR by its switches
+    def diode(row, drains):
+        """x of the load's diode contact over the span of the drains, nearest the axis."""
+        index = [item[0] for item in row.items].index(load)
+        origin = row.starts(0.0)[index] - outline(load)[0]
+        xs = [snap(origin + middle(load.pins[f"sd{i}"])) for i, net in enumerate(row.items[index][2]) if net == LOCAL]
+        return min((x for x in xs if drains[0] <= x <= drains[-1]), key=abs)
+
+    nl, nr = diode(p1, p2.xs("NL", -1)), diode(p2, p1.xs("NR", 1))
+    plan = {
+        "NL": [(nl, [("SW", "strip"), ("P1", "gate"), ("P2", "strip")])],
+        "NR": [(nr, [("SW", "strip"), ("P1", "strip"), ("P2", "gate")])],
+        "GL": [(("near", 0.0), ALL)],
+        "GR": [(("near", switches.xs("GR", 1)[0]), ALL)],
+        # the output stage's trunks by their pins, then the pins from the core outwards: VO alone on
+        # the right, and on the left VAV, NB, the code and CAL last, so that no control riser meets
+        # VO's track above the part and CAL keeps off NB
+        **{net: [(("near", p2.xs(net, 1)[0]), ALL)] for net in ("O1", "O2")},
+        "DOUTA": [(("near", p2.xs("DOUTA", -1)[0]), ALL)],
+        "VAV": [(("side", -1), ALL)],
+        "VO": [(("side", 1), ALL)],
+        **{net: [(("side", -1), ALL)] for net in ["NB"] + [f"TRIM{bit}" for bit in range(BITS)] + ["CAL"]},
+        "ON": [(("near", p2.xs("ON", -1)[0]), ALL)],
+        "TAIL": [(("near", 0.0), ALL)],
+    }
+    # the load bars' gate stubs at the trunks, the hysteresis bars' at their ends next to the load
+    for row, net, x in ((p1, "NL", nl), (p2, "NR", nr)):
+        index = next(i for i, item in enumerate(row.items) if item[0] is load)
+        row.items[index] = (load, (net, x), row.items[index][2])
+    bar = hysteresis.pins["g"]
+    for row, net, end in ((p1, "GR", bar[0] + 0.165), (p2, "GL", bar[2] - 0.165)):
+        index = next(i for i, item in enumerate(row.items) if item[0] is hysteresis)
+        x = snap(row.starts(0.0)[index] - outline(hysteresis)[0] + end)
+        row.items[index] = (hysteresis, (net, x), row.items[index][2])
+
+    # each unit current leaves both steering switches of its bit by a trunk of its own, down to the
+    # array, whose tracks join the two; in the switches' channel it has two short tracks
+    split = {}
+    for bit in range(BITS):
+        net = f"C{bit}"
+        xs = switches.xs(net, 1)
+        plan[net] = [(("near", xs[0]), ALL), (("near", xs[-1]), ALL)]
+        split[net] = [("SW", "strip")]
+    plan["CC"] = [(("near", sum(switches.xs("CC", 1)) / 2), ALL)]
+    return sequence, plan, split
 
 
 class ComparatorPart:
-    def __init__(self, name, sequence):
+    def __init__(self, name, sequence, plan=None, split=None):
         self.cell = gdstk.Cell(name)
         self.sequence = sequence
-        self.width = snap(max(item.span() for item in sequence if isinstance(item, Row)) + 2 * EDGE)
-        self.axis = snap(self.width / 2)
+        self.plan = plan or {}
+        self.split = split or {}
+        widest = max(self.span(item) for item in sequence if isinstance(item, Row))
+        self.width = snap(widest + 2 * EDGE + PIN_ROOM)
+        self.axis = snap(widest / 2 + EDGE + PIN_ROOM)
         self.spine = {"VSS": snap(SPINE / 2), "VDD": snap(self.width - SPINE / 2)}
         self.rails = []
         self.waiting = []
+        self.landed = {}
+
+    @staticmethod
+    def span(row):
+        """Width of a row; a row with fixed starts (x of each item from the axis) keeps them."""
+        if hasattr(row, "fixed"):
+            ends = [x + outline(item[0])[2] - outline(item[0])[0] for x, item in zip(row.fixed, row.items)]
+            return 2 * max(max(ends), -min(row.fixed))
+        return row.span()
+
+    @staticmethod
+    def starts(row, axis):
+        if hasattr(row, "fixed"):
+            return [snap(axis + x) for x in row.fixed]
+        return row.starts(axis)
+
+    def row_pins(self, row):
+        if not hasattr(row, "fixed"):
+            return row.pins(self.axis)
+        shifted = Row(row.items, gates_up=row.gates_up, gap=row.gap)
+        shifted.starts = lambda axis: self.starts(row, axis)
+        return shifted.pins(self.axis)
 
     def channels(self):
-        """Each row's lower and upper channel, with the rail beside it if any."""
-        found = []
+        """The channels bottom up: each row's lower and upper one, with the rail beside it if any.
+        Two rows with no rail between them share one channel."""
+        found, above_of = [], {}
         for index, item in enumerate(self.sequence):
             if not isinstance(item, Row):
                 continue
             below = self.sequence[index - 1] if index > 0 else None
             above = self.sequence[index + 1] if index + 1 < len(self.sequence) else None
-            pins = item.pins(self.axis)
+            pins = self.row_pins(item)
             for side, neighbour in ((-1, below), (1, above)):
-                rail = neighbour if isinstance(neighbour, str) else None
                 stubs = [(net, x) for net, x, s in pins if s == side]
-                found.append(types.SimpleNamespace(row=item, side=side, rail=rail, stubs=stubs,
-                                                   nets=sorted({n for n, _ in stubs if n != rail})))
+                kind = "gate" if (side > 0) == item.gates_up else "strip"
+                if side < 0 and isinstance(neighbour, Row):
+                    channel = above_of[id(neighbour)]
+                    channel.below = list(channel.stubs)
+                    channel.above = list(stubs)
+                    channel.stubs += stubs
+                    channel.upper = {net for net, _ in stubs}
+                    channel.keys.add((item.name, kind))
+                else:
+                    rail = neighbour if isinstance(neighbour, str) else None
+                    channel = types.SimpleNamespace(side=1 if isinstance(neighbour, Row) else side, rail=rail,
+                                                    stubs=stubs, level=len(found), keys={(item.name, kind)},
+                                                    lower={net for net, _ in stubs}, upper=set())
+                    found.append(channel)
+                if side > 0:
+                    above_of[id(item)] = item.upper_channel = channel
+                else:
+                    item.lower_channel = channel
+        for channel in found:
+            channel.nets = sorted({n for n, _ in channel.stubs if n != channel.rail})
         return found
 
     def trunks(self, channels):
-        """x of a met3 trunk for every net in two channels or more, and for every external one."""
+        """Every met3 trunk: (net, x, levels of the channels it joins, whether it runs up to the pins).
+
+        A net gets the trunks of its plan, or else one trunk near the mean of its pins if it is in two
+        channels or more or is a pin of the part. A trunk that passes a core row keeps out of the span
+        of the FAST nets in every core channel it passes, and trunks whose spans meet keep TRUNK_PITCH.
+        """
+        top = len(channels)
         seen = {}
         for channel in channels:
             for net in channel.nets:
-                seen.setdefault(net, [[], 0])
+                seen.setdefault(net, [[], []])
                 seen[net][0] += [x for n, x in channel.stubs if n == net]
-                seen[net][1] += 1
-        wanted = []
-        for net, (xs, count) in seen.items():
-            if net in self.spine:
+                seen[net][1].append(channel.level)
+        keys = {key: channel.level for channel in channels for key in channel.keys if key[0]}
+        low, high = EDGE + TRUNK, self.width - EDGE - TRUNK
+        placed, auto = [], []
+        for net, spans in self.plan.items():
+            if net not in seen:
+                raise ValueError(f"planned net {net} meets no channel")
+            covered = set()
+            for index, (dx, joined) in enumerate(spans):
+                levels = sorted(set(seen[net][1])) if joined == ALL else sorted({keys[key] for key in joined})
+                if joined != ALL:
+                    missing = [key for key in joined if keys[key] not in seen[net][1]]
+                    if missing:
+                        raise ValueError(f"planned trunk of {net} joins {missing}, where {net} has no pin")
+                covered.update(levels)
+                pin = index == 0 and net in COMPARATOR_PINS
+                if isinstance(dx, tuple):
+                    auto.append((dx, net, levels, pin))
+                else:
+                    placed.append((net, snap(self.axis + dx), levels, pin))
+            if set(seen[net][1]) - covered:
+                raise ValueError(f"net {net} has pins in channels that no planned trunk joins")
+
+        for net, (xs, levels) in seen.items():
+            if net in self.spine or net in self.plan:
                 continue
-            if count > 1 or net in COMPARATOR_PINS:
-                wanted.append((sum(xs) / len(xs), net))
+            pin = net in COMPARATOR_PINS
+            if len(set(levels)) > 1 or pin:
+                auto.append((("mean", sum(xs) / len(xs) - self.axis), net, sorted(set(levels)), pin))
             elif len(xs) < 2:
                 raise ValueError(f"net {net} has one pin and no trunk")
 
-        # near the mean of each net's pins, pushed apart to the trunk pitch
-        wanted.sort()
-        low, high = EDGE + TRUNK, self.width - EDGE - TRUNK
-        xs = []
-        for desired, _ in wanted:
-            xs.append(max(desired, low, xs[-1] + TRUNK_PITCH if xs else low))
-        for i in reversed(range(len(xs))):
-            xs[i] = min(xs[i], high if i == len(xs) - 1 else xs[i + 1] - TRUNK_PITCH)
-        if xs and xs[0] < low - 1e-9:
-            raise ValueError(f"{len(xs)} trunks do not fit in {self.width} um")
-        return {net: snap(x) for (_, net), x in zip(wanted, xs)}
+        # the FAST nets' spans in each channel, from their pins and planned trunks
+        fast = {}
+        for channel in channels:
+            for net in FAST:
+                xs = [x for n, x in channel.stubs if n == net]
+                xs += [x for n, x, levels, _ in placed if n == net and channel.level in levels]
+                if xs:
+                    fast.setdefault(channel.level, []).append((min(xs) - REACH, max(xs) + REACH))
+
+        order = {"near": 0, "side": 1, "mean": 2}
+        auto.sort(key=lambda item: (order[item[0][0]], item[0][0] == "mean" and item[1] not in SENSITIVE,
+                                    item[0][1] if item[0][0] != "side" else 0))
+        for (kind, where), net, levels, pin in auto:
+            reach = (levels[0], top if pin else levels[-1])
+            blocked = [] if net in FAST else [span for level, spans in fast.items()
+                                                if reach[0] < level < reach[1] and level not in levels for span in spans]
+            if kind == "side":
+                edge = max([b for _, b in blocked] + [self.axis]) if where > 0 else min([a for a, _ in blocked] + [self.axis])
+                x = self.free(edge, reach, placed, low, high, blocked, net, where)
+            else:
+                x = self.free(self.axis + where, reach, placed, low, high, blocked, net)
+            placed.append((net, x, levels, pin))
+            if net in FAST:
+                for channel in channels:
+                    if channel.level in levels:
+                        xs = [p for n, p in channel.stubs if n == net] + [x]
+                        fast.setdefault(channel.level, []).append((min(xs) - REACH, max(xs) + REACH))
+        return placed
+
+    def free(self, desired, reach, placed, low, high, blocked, net, side=0):
+        """The free x nearest the desired one, off the blocked spans, on one side of the desired x if
+        side is not 0. Trunks of SENSITIVE nets keep more than the pitch from other nets' trunks."""
+        margin = TRUNK / 2 + SPACE
+
+        def clear(x):
+            if not low - 1e-9 <= x <= high + 1e-9:
+                return False
+            if any(a - margin < x < b + margin for a, b in blocked):
+                return False
+            if side and (x - desired) * side < -1e-9:
+                return False
+            for other_net, other, levels, pin in placed:
+                span = (levels[0], len(self.sequence) * 2 if pin else levels[-1])
+                pitch = TRUNK_PITCH * max(SENSITIVE.get(net, 1), SENSITIVE.get(other_net, 1)) if net != other_net else 0
+                if span[0] <= reach[1] and reach[0] <= span[1] and abs(other - x) < pitch - 1e-9:
+                    return False
+            return True
+
+        for step in range(int(self.width / GRID) + 1):
+            for x in (desired + step * GRID, desired - step * GRID):
+                if clear(snap(x)):
+                    return snap(x)
+        raise ValueError(f"no room for a trunk of {net} near {desired}")
 
     def assign(self, channel, trunks):
         """Pack the channel's nets on tracks, left edge first; track 0 lies next to the row."""
         spans = []
         for net in channel.nets:
             xs = [x for n, x in channel.stubs if n == net]
-            if net in trunks:
-                xs.append(trunks[net])
+            joined = [x for other, x, levels, _ in trunks if other == net and channel.level in levels]
             if net in self.spine:
                 xs.append(self.spine[net])
-            spans.append((min(xs) - REACH, max(xs) + REACH, net))
-        ends = []
+            if channel.keys & set(self.split.get(net, [])):
+                # one track for each trunk, from its nearest pins
+                groups = {x: [x] for x in joined}
+                for x in xs:
+                    groups[min(joined, key=lambda t: abs(t - x))].append(x)
+                for index, (x, members) in enumerate(sorted(groups.items())):
+                    spans.append((min(members) - REACH, max(members) + REACH, (net, index), [x]))
+            else:
+                spans.append((min(xs + joined) - REACH, max(xs + joined) + REACH, (net, 0), joined))
+        # In a channel between two rows, the nets of the lower row alone take the lowest tracks and
+        # those of the upper row alone the highest, so that no stub from one row meets one from the
+        # other; nets of both rows lie between them.
+        def band(net):
+            if not channel.upper:
+                return 0
+            return 0 if net not in channel.upper else 2 if net not in channel.lower else 1
+
         channel.track = {}
         channel.span = {}
-        for x0, x1, net in sorted(spans):
-            for index, end in enumerate(ends):
-                if end + SPACE <= x0:
-                    break
-            else:
-                index = len(ends)
-                ends.append(None)
-            ends[index] = x1
-            channel.track[net] = index
-            channel.span[net] = (x0, x1)
-        channel.count = len(ends)
+        channel.vias = {}
+        count = 0
+        for level in (0, 1, 2):
+            ends = []
+            for x0, x1, key, joined in sorted(span for span in spans if band(span[2][0]) == level):
+                for index, end in enumerate(ends):
+                    if end + SPACE <= x0:
+                        break
+                else:
+                    index = len(ends)
+                    ends.append(None)
+                ends[index] = x1
+                channel.track[key] = count + index
+                channel.span[key] = (x0, x1)
+                channel.vias[key] = joined
+            count += len(ends)
+        channel.count = count
+
+        # a stub up from the lower row and one down from the upper row, of different nets, may
+        # share an x only if the first one's track lies below the second one's
+        if channel.upper:
+            def track(net, x):
+                return next(channel.track[key] for key in channel.track
+                            if key[0] == net and channel.span[key][0] <= x <= channel.span[key][1])
+            for net, x in channel.below:
+                for other, x2 in channel.above:
+                    if net != other and abs(x - x2) < 0.45 and track(net, x) >= track(other, x2):
+                        raise ValueError(f"stubs of {net} at {x} and {other} at {x2} meet in a shared channel")
         channel.height = 2 * CLEAR + COMPARATOR_TRACK + (channel.count - 1) * COMPARATOR_PITCH if channel.count else EMPTY
 
     def draw(self):
@@ -941,46 +1290,55 @@ class ComparatorPart:
         trunks = self.trunks(channels)
         for channel in channels:
             self.assign(channel, trunks)
-        sides = {(id(c.row), c.side): c for c in channels}
 
         y = 0.0
-        wells = []
+        wells, group = [], None
         for item in self.sequence:
             if isinstance(item, str):
                 y = self.rail(item, y)
+                if item == "VDD" and group:
+                    group[1] = y
+                else:
+                    group = None
                 continue
-            lower, upper = sides[id(item), -1], sides[id(item), 1]
-            self.lay_tracks(lower, y)
-            y = snap(y + lower.height)
+            lower, upper = item.lower_channel, item.upper_channel
+            if not hasattr(lower, "y"):
+                self.lay_tracks(lower, y)
+                y = snap(y + lower.height)
             self.lay_tracks(upper, snap(y + item.height()))
             self.lay_row(item, y, lower, upper)
             if any(device_has(i[0], "nwell") for i in item.items):
-                wells.append((y, snap(y + item.height())))
+                if group is None:
+                    group = [y, None]
+                    wells.append(group)
+                group[1] = snap(y + item.height())
+            else:
+                group = None
             y = snap(y + item.height() + upper.height)
         height = snap(y + PIN_BAND)
 
         # met2 tracks, met3 trunks, pins on the top edge
         pins = {net: [] for net in COMPARATOR_PINS}
-        levels = {}
         for channel in channels:
-            for net, index in channel.track.items():
+            for key, index in channel.track.items():
                 ty = channel.y[index]
-                x0, x1 = channel.span[net]
+                x0, x1 = channel.span[key]
                 rect(cell, "met2", x0, ty - COMPARATOR_TRACK / 2, x1, ty + COMPARATOR_TRACK / 2)
-                if net in trunks:
-                    via(cell, trunks[net], ty, "met2", "met3")
-                    levels.setdefault(net, []).append(ty)
-                if net in self.spine:
-                    via(cell, self.spine[net], ty, "met1", "met2")
-        for net, x in trunks.items():
-            ys = levels[net]
-            top = max(ys) + 0.2
-            if net in COMPARATOR_PINS:
+                for x in channel.vias[key]:
+                    via(cell, x, ty, "met2", "met3")
+                if key[0] in self.spine and x0 <= self.spine[key[0]] <= x1:
+                    via(cell, self.spine[key[0]], ty, "met1", "met2")
+        ys = {channel.level: channel for channel in channels}
+        for net, x, levels, pin in trunks:
+            tys = [ys[level].y[ys[level].track[key]] for level in levels
+                   for key in ys[level].track if key[0] == net and x in ys[level].vias[key]]
+            top = max(tys) + 0.2
+            if pin:
                 top = height
                 via(cell, x, snap(height - PIN_BAND / 2), "met2", "met3")
                 pins[net].append((snap(x - 0.2), snap(height - PIN_BAND + 0.1), snap(x + 0.2), height))
                 rect(cell, "met2", *pins[net][-1])
-            rect(cell, "met3", x - TRUNK / 2, min(ys) - 0.2, x + TRUNK / 2, top)
+            rect(cell, "met3", x - TRUNK / 2, min(tys) - 0.2, x + TRUNK / 2, top)
 
         # supply spines
         for net, x in self.spine.items():
@@ -993,9 +1351,9 @@ class ComparatorPart:
             else:
                 rect(cell, "met1", x1 - 0.3, y0, self.width, y1)
 
-        # one nwell over the pfet comparator_rows and the rails between them
-        if wells:
-            rect(cell, "nwell", EDGE - 0.6, min(w[0] for w in wells), self.width, max(w[1] for w in wells))
+        # one nwell over each run of pfet rows and the n-tap rails among and above them
+        for bottom, top in wells:
+            rect(cell, "nwell", EDGE - 0.6, bottom, self.width, top)
         return types.SimpleNamespace(cell=cell, size=(self.width, height), pins=pins)
 
     def rail(self, net, y):
@@ -1020,7 +1378,7 @@ class ComparatorPart:
             channel.y.append(snap(bottom + channel.height - offset if channel.side < 0 else bottom + offset))
 
     def lay_row(self, row, y, lower, upper):
-        for item, x in zip(row.items, row.starts(self.axis)):
+        for item, x in zip(row.items, self.starts(row, self.axis)):
             device, gate, nets = item
             x0, y0, x1, y1 = outline(device)
             if row.gates_up:
@@ -1029,19 +1387,45 @@ class ComparatorPart:
                 pins = place(self.cell, device, x - x0, y + y1, x_reflection=True)
             pins = {name: box(pin) for name, pin in pins.items()}
             bar = pins["g"]
-            if gate == "TIE":
+            net = Row.gate_net(gate)
+            if isinstance(gate, list):
+                for index, finger in enumerate(gate):
+                    self.stub(pins[f"g{index}"], finger, upper if row.gates_up else lower, STUB, row.gates_up)
+            elif gate == "TIE":
                 self.tie(pins, bar, len(nets))
-            elif gate is not None:
-                self.stub(bar, gate, upper if row.gates_up else lower, 0.23)
-            for index, net in enumerate(nets):
-                if net is not None:
+            elif isinstance(gate, str) and gate.startswith(LOCAL):
+                self.local(pins[f"sd{int(gate[len(LOCAL):])}"], bar, pins)
+            elif net:
+                x = Row.stub_x(bar, gate, self.axis)
+                if not (bar[0] <= x - STUB / 2 and x + STUB / 2 <= bar[2]):
+                    raise ValueError(f"the stub of {net} at {x} is off its bar")
+                pad = bar if device.contacts else gate_contact(self.cell, pins["gc"], x, pins["gb"])
+                stub = (snap(x - STUB / 2), pad[1], snap(x + STUB / 2), pad[3])
+                self.stub(stub, net, upper if row.gates_up else lower, STUB, row.gates_up)
+            for index, strip_net in enumerate(nets):
+                if strip_net == LOCAL:
+                    self.local(pins[f"sd{index}"], bar, pins)
+                elif strip_net is not None:
                     strip = pins[f"sd{index}"]
-                    self.stub(strip, net, lower if row.gates_up else upper, strip[2] - strip[0])
+                    self.stub(strip, strip_net, lower if row.gates_up else upper, strip[2] - strip[0], not row.gates_up)
 
-    def stub(self, pin, net, channel, width):
+    def local(self, strip, bar, pins):
+        """met1 from a strip to its own gate bar: straight up or down where the strip lies under
+        the bar, else across to the bar's middle as well. A bare bar gets a contact over the strip."""
+        if "gc" in pins:
+            bar = gate_contact(self.cell, pins["gc"], middle(strip), pins["gb"])
+        x0, x1 = strip[0], strip[2]
+        if min(x1, bar[2]) - max(x0, bar[0]) < 0.1:
+            x0 = min(x0, middle(bar) - 0.115)
+            x1 = max(x1, middle(bar) + 0.115)
+        if bar[1] > strip[3]:
+            rect(self.cell, "met1", x0, strip[3] - 0.1, x1, bar[3])
+        else:
+            rect(self.cell, "met1", x0, bar[1], x1, strip[1] + 0.1)
+
+    def stub(self, pin, net, channel, width, up):
         """met1 from a pin across its channel to its track, or on to the rail beyond."""
         x = middle(pin)
-        up = channel.side > 0
         start = pin[3] - 0.05 if up else pin[1] + 0.05
         if net == channel.rail:
             if up:
@@ -1050,9 +1434,17 @@ class ComparatorPart:
                 rail = self.rails[-1][1]
                 rect(self.cell, "met1", x - width / 2, rail[3] - 0.1, x + width / 2, start)
             return
-        ty = channel.y[channel.track[net]]
+        key = next(key for key in channel.track if key[0] == net and channel.span[key][0] <= x <= channel.span[key][1])
+        ty = channel.y[channel.track[key]]
         rect(self.cell, "met1", x - width / 2, min(start, ty), x + width / 2, max(start, ty))
-        via(self.cell, x, ty, "met1", "met2")
+        # stubs of one net that land close together on a track share their pads and, if closer than
+        # the via spacing, their via
+        near = [other for other in self.landed.setdefault(ty, []) if abs(other - x) < 0.45]
+        for other in near:
+            rect(self.cell, "met1", min(x, other) - 0.13, ty - 0.165, max(x, other) + 0.13, ty + 0.165)
+        if all(abs(other - x) >= 0.32 for other in near):
+            via(self.cell, x, ty, "met1", "met2")
+            self.landed[ty].append(x)
 
     def tie(self, pins, bar, count):
         # dummy gate joined to the strip under its bar
@@ -1068,7 +1460,8 @@ class ComparatorPart:
 
 
 def draw_comparator(lib=None):
-    return ComparatorPart("yelenv_cmpdac", comparator_rows()).draw()
+    sequence, plan, split = comparator_rows()
+    return ComparatorPart("yelenv_cmpdac", sequence, plan, split).draw()
 
 
 
@@ -1137,7 +1530,12 @@ def draw_core(lib=None):
     up += passive
 
     # one met1 track per net, met2 risers from both sides
-    nets = sorted({net for net, _, _ in up} | {net for net, _ in bottom}, key=lambda net: (net not in ("VSS", "VDD"), net))
+    # VO's track lies lowest after the supplies, where the detector's risers, which come down to
+    # the tracks above it, do not cross it, and only the comparator's VO pin and the passives on the
+    # right reach it from below; VB, quiet, lies next to it.
+    first = ["VDD", "VSS", "VO", "VB"]
+    nets = sorted({net for net, _, _ in up} | {net for net, _ in bottom},
+                  key=lambda net: (first.index(net) if net in first else len(first), net))
     track = {net: snap(channel + 1.0 + i * CHANNEL_PITCH) for i, net in enumerate(nets)}
     base = snap(channel + 1.0 + len(nets) * CHANNEL_PITCH + 0.6)
     place(top, detector, shift, base)
@@ -1147,11 +1545,13 @@ def draw_core(lib=None):
         rect(top, "met2", x - COLUMN / 2, min(y, track[net] - 0.165), x + COLUMN / 2, max(y, track[net] + 0.165))
         via(top, x, track[net], "met1", "met2")
         reach[net].append(x)
+    # Port tracks start at the left edge, where their labels are, except VO's, which spans its risers
+    # only and is labelled at its left end.
     for net, xs in reach.items():
-        start = 0.0 if net in PORTS else min(xs) - 0.15
+        start = 0.0 if net in PORTS and net != "VO" else min(xs) - 0.15
         rect(top, "met1", start, track[net] - CHANNEL_TRACK / 2, max(xs) + 0.15, track[net] + CHANNEL_TRACK / 2)
         if net in PORTS:
-            label(top, net, "met1", 0.2, track[net])
+            label(top, net, "met1", start + 0.2, track[net])
 
     # ports at the detector's left edge
     for net, value in detector.pins.items():

@@ -19,6 +19,12 @@ SYNC_EDGES = 3
 TRIAL_CLOCKS = 3
 BITS = 5
 MID_SCALE = 16
+# Hand-over after the last decision (or the settle wait with cal_en low): trim
+# forced to full scale for one clock with cal high and one with cal low, then the
+# final code for one clock before ready rises.
+FORCED_CODE = 31
+CAL_FALL_CLOCKS = 1
+READY_CLOCKS = 3
 
 FIGURES = (
     "t_en",
@@ -122,6 +128,19 @@ def clock_edge(t_en, count):
     return CLOCK_FIRST_RISE + (first + count - 1) * CLOCK_PERIOD
 
 
+def handover_runs(code_clocks, final_code):
+    """Expected (code, clocks) runs: code_clocks, then the hand-over to final_code."""
+    codes = [code for code, clocks in code_clocks for _ in range(clocks)]
+    codes += [FORCED_CODE] * (READY_CLOCKS - 1) + [final_code]
+    runs = []
+    for code in codes:
+        if runs and runs[-1][0] == code:
+            runs[-1][1] += 1
+        else:
+            runs.append([code, 1])
+    return [tuple(run) for run in runs]
+
+
 def code_runs(waves, start, stop):
     """Trim codes sampled between clock edges from start to stop, as (code, clocks) runs."""
     times = np.arange(start + CLOCK_PERIOD / 2, stop, CLOCK_PERIOD)
@@ -156,15 +175,18 @@ def test_search(cosim_library, tmp_path, threshold):
     settle = settle_cycles()
 
     cal_rise = clock_edge(figures["t_en"], SYNC_EDGES)
-    done = clock_edge(figures["t_en"], SYNC_EDGES + settle + BITS * TRIAL_CLOCKS)
+    done = SYNC_EDGES + settle + BITS * TRIAL_CLOCKS
+    ready = clock_edge(figures["t_en"], done + READY_CLOCKS)
     assert figures["t_cal_rise"] == pytest.approx(cal_rise, abs=EDGE_TOLERANCE)
-    assert figures["t_cal_fall"] == pytest.approx(done, abs=EDGE_TOLERANCE)
-    assert figures["t_ready"] == pytest.approx(done, abs=EDGE_TOLERANCE)
+    assert figures["t_cal_fall"] == pytest.approx(
+        clock_edge(figures["t_en"], done + CAL_FALL_CLOCKS), abs=EDGE_TOLERANCE
+    )
+    assert figures["t_ready"] == pytest.approx(ready, abs=EDGE_TOLERANCE)
     check_reset_and_hold(figures, final_code)
 
     expected = [(trials[0], settle + TRIAL_CLOCKS)]
     expected += [(trial, TRIAL_CLOCKS) for trial in trials[1:]]
-    assert code_runs(waves, cal_rise, done) == expected
+    assert code_runs(waves, cal_rise, ready) == handover_runs(expected, final_code)
 
 
 @pytest.mark.parametrize("threshold", [5.5, 25.5])
@@ -175,9 +197,12 @@ def test_calibration_disabled(cosim_library, tmp_path, threshold):
     settle = settle_cycles()
 
     cal_rise = clock_edge(figures["t_en"], SYNC_EDGES)
-    done = clock_edge(figures["t_en"], SYNC_EDGES + settle)
+    done = SYNC_EDGES + settle
+    ready = clock_edge(figures["t_en"], done + READY_CLOCKS)
     assert figures["t_cal_rise"] == pytest.approx(cal_rise, abs=EDGE_TOLERANCE)
-    assert figures["t_cal_fall"] == pytest.approx(done, abs=EDGE_TOLERANCE)
-    assert figures["t_ready"] == pytest.approx(done, abs=EDGE_TOLERANCE)
+    assert figures["t_cal_fall"] == pytest.approx(
+        clock_edge(figures["t_en"], done + CAL_FALL_CLOCKS), abs=EDGE_TOLERANCE
+    )
+    assert figures["t_ready"] == pytest.approx(ready, abs=EDGE_TOLERANCE)
     check_reset_and_hold(figures, MID_SCALE)
-    assert code_runs(waves, cal_rise, done) == [(MID_SCALE, settle)]
+    assert code_runs(waves, cal_rise, ready) == handover_runs([(MID_SCALE, settle)], MID_SCALE)

@@ -13,7 +13,15 @@ module yelenv_cal_tb #(
     localparam int TRIAL_CLOCKS = 3;
     localparam int SEARCH_END = SYNC_EDGES + SETTLE_CYCLES + TRIALS * TRIAL_CLOCKS;
     localparam int SETTLE_END = SYNC_EDGES + SETTLE_CYCLES;
+    // Hand-over after the last decision (or the settle wait with cal_en low), in
+    // edges after it: trim forced to 31 with cal high for one clock, then with cal
+    // low for one, then the final code with ready low for one, then ready.
+    localparam int CAL_FALL_EDGE = 1;
+    localparam int RELEASE_EDGE = 2;
+    localparam int HANDOVER_CLOCKS = 3;
+    localparam int READY_END = SEARCH_END + HANDOVER_CLOCKS;
     localparam int MID_SCALE = 16;
+    localparam int FULL_SCALE = 31;
     localparam int MAX_REPORTS = 20;
     localparam int COMP_DELAYS[3] = '{1, 400, 900};
 
@@ -91,6 +99,11 @@ module yelenv_cal_tb #(
     bit [4:0] trim_expected;
     bit       cal_expected;
     bit       ready_expected;
+    int       handover_step;
+    // Checks made at each step of the hand-over (the last counts every clock with
+    // ready high), without and with the search, so that the bench fails if its
+    // runs stop reaching them
+    int       handover_checks [2][HANDOVER_CLOCKS + 1];
 
     always @(posedge clk or negedge en) begin
         if (!en) begin
@@ -111,28 +124,39 @@ module yelenv_cal_tb #(
         final_expected = code;
     endfunction
 
+    // Outputs after the edge that ends the search (or the settle wait), with after
+    // edges since: 0 trim forced to 31 with cal high, 1 forced with cal low, 2 the
+    // final code with ready low, 3 and on the final code with ready high.
+    function automatic void predict_handover(int after, int final_code);
+        handover_step  = after < HANDOVER_CLOCKS ? after : HANDOVER_CLOCKS;
+        trim_expected  = 5'(after < RELEASE_EDGE ? FULL_SCALE : final_code);
+        cal_expected   = after < CAL_FALL_EDGE;
+        ready_expected = after >= HANDOVER_CLOCKS;
+    endfunction
+
     function automatic void predict();
         trim_expected  = 5'(MID_SCALE);
         cal_expected   = 1'b0;
         ready_expected = 1'b0;
+        handover_step  = -1;
         if (!en || edges < SYNC_EDGES) return;
         if (!search_expected) begin
-            cal_expected   = edges < SETTLE_END;
-            ready_expected = !cal_expected;
+            if (edges < SETTLE_END) cal_expected = 1'b1;
+            else                    predict_handover(edges - SETTLE_END, MID_SCALE);
         end else if (edges < SETTLE_END) begin
             cal_expected = 1'b1;
         end else if (edges < SEARCH_END) begin
             trim_expected = 5'(trials_expected[(edges - SETTLE_END) / TRIAL_CLOCKS]);
             cal_expected  = 1'b1;
         end else begin
-            trim_expected  = 5'(final_expected);
-            ready_expected = 1'b1;
+            predict_handover(edges - SEARCH_END, final_expected);
         end
     endfunction
 
     task automatic check(string where);
         predict();
         checks++;
+        if (handover_step >= 0) handover_checks[search_expected][handover_step]++;
         if (trim !== trim_expected || cal !== cal_expected || ready !== ready_expected) begin
             failures++;
             if (failures <= MAX_REPORTS)
@@ -171,7 +195,7 @@ module yelenv_cal_tb #(
         plan_search(level);
         wait_edges(random_range(1, 3));
         enable_at_random_phase();
-        wait_edges(SEARCH_END + hold_edges);
+        wait_edges(READY_END + hold_edges);
         disable_at_random_phase();
     endtask
 
@@ -199,7 +223,7 @@ module yelenv_cal_tb #(
         enable_at_random_phase();
         wait_edges(SYNC_EDGES + 1);
         cal_en = 1'b0;
-        wait_edges(SEARCH_END + 4);
+        wait_edges(READY_END + 4);
         disable_at_random_phase();
 
         plan_search(22);
@@ -208,10 +232,10 @@ module yelenv_cal_tb #(
         enable_at_random_phase();
         wait_edges(SYNC_EDGES + 1);
         cal_en = 1'b1;
-        wait_edges(SEARCH_END + 4);
+        wait_edges(READY_END + 4);
         disable_at_random_phase();
 
-        // Final code holds while comp swings
+        // Final code holds while comp swings, from the hand-over on
         plan_search(12);
         threshold = 12;
         cal_en = 1'b1;
@@ -239,7 +263,7 @@ module yelenv_cal_tb #(
                 repeat (random_range(2, 30)) #10;
                 en = 1'b1;
             end
-            wait_edges(random_range(0, SEARCH_END + 2));
+            wait_edges(random_range(0, READY_END + 2));
             disable_at_random_phase();
         end
         wait_edges(2);
@@ -248,6 +272,13 @@ module yelenv_cal_tb #(
         run_search(17, 1'b1, 600, 1'b1, 4);
 
         if (checks == 0) failures++;
+        for (int search = 0; search < 2; search++)
+            for (int step = 0; step <= HANDOVER_CLOCKS; step++)
+                if (handover_checks[search][step] == 0) begin
+                    failures++;
+                    $display("FAIL coverage: no check at hand-over step %0d with cal_en %0d",
+                             step, search);
+                end
         finished = 1'b1;
     end
 

@@ -89,15 +89,15 @@ flow/run_flow.py takes rtl/yelenv_cal.sv, the same RTL that the benches cosimula
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, ground |
 | RFP, RFN | input | carrier from the matching network, AC coupled on chip |
-| IREF | input | 100 nA drawn out of the block by the host's bias generator |
+| IREF | input | 100 nA drawn out of the block by the host's bias generator, within +-20 % |
 | EN | input | high enables. Low clamps VB and the NMOS bias line NB, turns off the error amplifier's tail, holds DOUT low and resets the logic. EN must be low until the supply is up, since only EN low clears the logic |
 | CAL_EN | input | high runs the offset search after each enable. Low keeps the mid-scale code (16) |
 | CLK | input | 1 MHz calibration clock |
-| DOUT | output | recovered data, high for the larger carrier. Low until READY rises |
+| DOUT | output | recovered data, high for the larger carrier. Low until READY rises, and high when it rises |
 | READY | output | calibration done |
 | VO, VAV, GNDRF | analog test | detector output, its average, and the input pair's source return |
 
-READY rises 42 clock cycles after EN (24 for the loop to settle, then three for each of the five trim bits), or 27 cycles with CAL_EN low.
+READY rises 45 clock cycles after EN (three for the reset synchroniser and the first state, 24 for the loop to settle, three for each of the five trim bits, then three for the hand-over), or 30 cycles with CAL_EN low. In the hand-over the DAC is driven to full scale for one cycle with CAL high, so the comparator decides '1', CAL falls with the code still at full scale, the code found is applied on the next edge, and READY rises one cycle later. So DOUT is high when READY rises, as under a tag's steady carrier, and decoding starts with the first falling edge of the envelope after READY.
 
 ## Using it
 
@@ -121,7 +121,7 @@ The machine must have ngspice, Verilator, Icarus, OpenVAF, Magic, Netgen, KLayou
 
 ## Layout
 
-yelenv_core is drawn by one gdstk script, layout/yelenv_core.py, as a block of 91.8 by 136.5 um (12,532 um2). The comparator and its trim DAC sit at the bottom left, with the DAC's 32 units in a 4 by 8 array inside a ring of dummies; each unit is a stack of two devices, and the units of a bit share their middle node through a track of their own. A channel of metal-1 tracks above them joins the parts and carries the ports to the left edge. The detector, the error amplifier and the reference sit above the channel: M1 and M2 in common centroid (ABBA), the ten M3 units in one row with the reference diode in the middle, and the error amplifier's pair interdigitated as ABBAABBA units. CC lies over the channel and the detector, and the CM column with RM under it is on the right. signoff/core.toml holds the drawn core to zero errors in KLayout's deck and in Magic, an LVS match with spice/yelenv_core.spice, and one row on the extracted core alone. In signoff/yelenv.toml every bench simulates the extracted core (capacitance only), with its parallel fingers merged and its shorted dummies dropped: `make extracted` runs `signoff extract` and then yelenv.reduce_extracted, which writes build/extracted/yelenv_core.reduced.spice, and signoff matches that netlist to the schematic again before it simulates it (design notes, A merged netlist for the extracted core).
+yelenv_core is drawn by one gdstk script, layout/yelenv_core.py, as a block of 114.1 by 183.3 um (20,903 um2). The comparator and its trim DAC sit at the bottom left, with the DAC's 32 units in an array of 8 rows of 4 inside a ring of dummies; each unit is a stack of two devices, and the units of a bit share their middle node through a track of their own. Above the array the comparator keeps NL to the left half of its core and NR to the right half, with the DAC's steering switches beside its gate switches, facing the input pair, and its output stage on top (design notes, Comparator and VO redrawn for their wire loads). A channel of metal-1 tracks above them joins the parts and carries the ports to the left edge, but for VO's track, which spans its risers only. The detector, the error amplifier and the reference sit above the channel: M1 and M2 in common centroid (ABBA), the ten M3 units in one row with the reference diode in the middle, and the error amplifier's pair interdigitated as ABBAABBA units. CC lies over the channel and the detector, and the CM column with RM under it is on the right. signoff/core.toml holds the drawn core to zero errors in KLayout's deck and in Magic, an LVS match with spice/yelenv_core.spice, and one row on the extracted core alone. In signoff/yelenv.toml every bench simulates the extracted core (capacitance only), with its parallel fingers merged and its shorted dummies dropped: `make extracted` runs `signoff extract` and then yelenv.reduce_extracted, which writes build/extracted/yelenv_core.reduced.spice, and signoff matches that netlist to the schematic again before it simulates it (design notes, A merged netlist for the extracted core).
 
 ![yelenv_core layout](doc/yelenv_core_layout.png)
 
