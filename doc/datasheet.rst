@@ -49,7 +49,7 @@ up. A part that wakes with EN high ends in reception, but with a trim code that
 was never searched.
 
 The plot shows the whole circuit decoding at tt, from the decode bench of the
-clean-clone CI run of commit 26a834f (extracted core), drawn by
+clean-clone CI run of commit 3d1eb1a (extracted core), drawn by
 yelenv.plot_decode. It gives the carrier envelope with the preamble and the
 data, VO - VAV averaged over a carrier period, and DOUT against the bits sent.
 
@@ -180,8 +180,8 @@ failed at 100 mV at every corner, where the pulse at tt was 32 mV against a
 half window of 32 mV (design notes, Decoding range).
 
 At the top of the range, the decode bench at 500 mV and tt decoded every bit on
-the extracted core in the clean-clone CI run of commit 26a834f, with an eye of
-0.91 bit. The decode deck of the CI run of commit c87cd2b, run once outside CI
+the extracted core in the clean-clone CI run of commit 3d1eb1a, with an eye of
+0.96 bit. The decode deck of the CI run of commit c87cd2b, run once outside CI
 at each corner with the loop settled before the preamble, decoded every bit at
 500 mV on the extracted core (design notes, Slow acquisition at 500 mV).
 
@@ -237,7 +237,7 @@ Loop gain
 ---------
 
 The plot gives the bias loop gain with the carrier off at tt, in reception
-(CAL low) and with CAL high. It comes from the loop bench of the clean-clone CI run of commit 26a834f, drawn by yelenv.plot_loop, and the plot's title names that run.
+(CAL low) and with CAL high. It comes from the loop bench of the clean-clone CI run of commit 3d1eb1a, drawn by yelenv.plot_loop, and the plot's title names that run.
 The dots mark the unity-gain frequency, where the phase margin is read.
 
 .. image:: loop_bode.png
@@ -248,10 +248,10 @@ Offset before and after trim
 The plot gives the comparator offset of each mismatch sample at tt, before
 trim (signed, at the mid-scale code) and after the search (magnitude, at the
 centre of the hysteresis window). It comes from the offset bench's sample runs of the
-clean-clone CI run of commit 26a834f, drawn by yelenv.plot_offset, and
+clean-clone CI run of commit 3d1eb1a, drawn by yelenv.plot_offset, and
 the plot's title names that run. The dashed lines are the specification's
-limit of 2 mV. The three attempts to bring every sample under it are recorded
-in the design notes (Three attempts on the offset after trim).
+limit of 2 mV. Every sample is under it since the fourth attempt (design
+notes, A fourth attempt on the offset after trim).
 
 .. image:: offset_samples.png
 
@@ -278,7 +278,10 @@ gaussian source at the comparator input, with the rms of noise_reception and a
 sample time of 1/(2 noise_bandwidth) from the noise bench at the same corner.
 The map counts errors with the decode bench's own counter (the latency is
 searched as there). The counts are in doc/ber_map.csv and the plot, whose title
-names the run.
+names the run. That run was made before the comparator's fourth attempt
+(design notes, A fourth attempt on the offset after trim), and the map has not
+been made again since, so it describes the earlier comparator (a 32 mV half
+window at tt against 36 mV now).
 
 .. image:: ber_map.png
    :width: 100%
@@ -315,12 +318,12 @@ Making the table and plots
 --------------------------
 
 The table and the loop and offset plots are made from a sign-off run's folder,
-here that of the clean-clone CI run of commit 26a834f, and a schematic run of
+here that of the clean-clone CI run of commit 3d1eb1a, and a schematic run of
 the same sources. From the project's root, with RUN naming the run:
 
 .. code-block:: sh
 
-   signoff sim signoff/yelenv.toml loop startup envelope decode offset model noise \
+   signoff sim signoff/yelenv.toml loop startup envelope decode offset model noise handover \
        --schematic --out build/schematic
    python3 -m yelenv.results build/signoff/yelenv/spec/values.csv --run "RUN" \
        --schematic build/schematic/spec/values.csv --schematic-run "RUN, schematic" \

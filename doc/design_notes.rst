@@ -940,7 +940,9 @@ the worse of the two corners, so the script checks the final log for the slow
 and fast Liberty reads before it takes the slacks. The setup slack (18.6 ns)
 is set by our own 20 ns bound on the asynchronous inputs' paths to their first
 flop, and the hold slack (0.10 ns) by the flow's hold margin, for which it added
-16 hold buffers.
+16 hold buffers. With the hand-over's three states and its register of the code
+the logic synthesises to 1715.4 um2 (34 flops), the flow adds 5 hold buffers,
+and the slacks in the clean-clone CI run of 3d1eb1a are 18.6 and 0.098 ns.
 
 CI time with the model and the flow
 -----------------------------------
@@ -965,8 +967,8 @@ instead of inferring it. The offset bench now also sweeps VO - VAV while CAL
 is high in the settle wait (a current across the calibration short, with the
 comparator's own output read), so each run prints the CAL-mode threshold at
 mid-scale, the mode shift (the reception centre minus that threshold, both at
-code 16) and the final code. On the extracted core at tt (the landed design)
-the nominal run gave a CAL-mode threshold of -0.30 mV, a reception centre of
+code 16) and the final code. On the extracted core at tt (the landed design, in a
+`signoff sim` of the offset bench outside CI) the nominal run gave a CAL-mode threshold of -0.30 mV, a reception centre of
 +1.25 mV and a shift of 1.55 mV. Over the 20 samples the shift had a sigma of
 1.55 mV and ran from -1.02 to +5.63 mV, and sample 18's 5.63 mV was exactly
 its offset after trim less the residual of the search (6.33 mV). The search's
@@ -1042,7 +1044,8 @@ the search's residual is centred:
 With a 200 nA NB line the block bench at tt gave a shift of 0.42 mV in
 quadrature (output stage 0.27, loads 0.32), against 0.95 mV, and the trim step
 matched between the modes to 0.15 %. On the schematic at the top level the
-offset bench's 20 samples at tt, in the order of the trials:
+offset bench's 20 samples at tt, each a `signoff sim --schematic` outside CI, in the
+order of the trials:
 
 ==========================================  =======  =======  =======  ============
 Trial                                       Worst    Shift    Shift    Block delay,
@@ -1111,7 +1114,7 @@ Window of the comparator
 The half window must reject the largest lobe inside a run, plus the offset
 after trim, plus seven sigma of the noise at the comparator input, and pass
 the smallest edge pulse that must decode with enough overdrive for the
-comparator's delay. In the clean-clone CI run of commit CI_COMMIT (extracted
+comparator's delay. In the clean-clone CI run of commit 3d1eb1a (extracted
 core, fourth attempt) the largest lobe was 19.7 mV at 500 mV and h = 90 % at
 tt, the worst offset after trim 1.26 mV and the noise 0.82 mV rms, so the half
 window must be at least about 27 mV. The offset bench's window gave half
@@ -1150,7 +1153,7 @@ Comparator speed on the extracted core
 --------------------------------------
 
 The decode bench's latency on the extracted core, in the clean-clone CI run of commit
-CI_COMMIT, was 205, 218 and 225 ns at tt, ss_cold and ff_hot, against
+3d1eb1a, was 205, 218 and 225 ns at tt, ss_cold and ff_hot, against
 267, 282 and 285 ns for the first drawn core, and 298 ns at ff_hot with IREF
 80 nA. The aim of 200 ns at tt is missed by 5 ns. The 4 Mb/s stretch row is
 now met at every corner (eyes of 0.47, 0.53 and 0.18 bit). The comparator and

@@ -371,8 +371,8 @@ edges and the kicks through at each corner. Findings H1, H2 and H4 are open.
      - high
      - Not built. A preset unit of its own, used only in the hand-over, would
        make the push independent of the code. With the fourth attempt's LSB
-       of 1.06 mV the 20 samples' codes at tt lie from 13 to 18 on the
-       schematic, so the push is at least 13 LSB there.
+       of about 1.1 mV the 20 samples' codes at tt lie from 12 to 18 on the
+       extracted core, so the push is at least 13 LSB (about 14 mV) there.
      - handover rows, without mismatch. No row runs the hand-over over the
        mismatch samples.
    * - H2
