@@ -194,8 +194,11 @@ project's own, in the sign-off configuration, and judge the extracted core.
      - design notes, Crossings.
    * - e
      - The carrier started 1.7 us after CAL fell, before VB was within 1 mV.
-     - The carrier starts at 50 us, about 6 us after READY; the startup bench
-       puts VB within 1 mV by READY at every corner. The loop then settles on
+     - The carrier starts at 50 us. READY now rises near 45.3 us, and the
+       startup bench puts VB within 1 mV of its final value 49.4 to 52.2 us
+       after EN (its ready_us), so VB is not within 1 mV by READY, and comes
+       within it up to about 3 us after the decode bench's carrier starts,
+       early in the acquisition that follows. The loop then settles on
        the carrier for 36 to 60 us before the 915 MHz part of the run.
      - decode and startup at every corner.
    * - f

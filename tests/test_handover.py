@@ -70,7 +70,7 @@ def test_ready_never_rising_refused(run):
 
 def test_ready_after_first_data_edge_refused(run):
     assert_refused(run("handover", *case_files("handover_ready_late")), "READY rises at 52.250 us",
-                   "after the first data edge")
+                   "before the first data edge")
 
 
 @pytest.mark.parametrize("name, words", [

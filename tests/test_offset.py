@@ -83,3 +83,18 @@ def test_trim_bit_between_the_rails_refused(run):
 ])
 def test_damaged_input_refused(run, record, params, words):
     assert_refused(run("offset", *case_files(record, params)), *words)
+
+
+def test_inverted_comparator_output_refused(run, tmp_path):
+    # comp inverted: it rises at the CAL window's upper trip point and falls at its lower one
+    record, params = case_files("offset_rising_first")
+    lines = record.read_text().splitlines()
+    column = lines[0].split().index("comp")
+    rows = [lines[0]]
+    for line in lines[1:]:
+        fields = line.split()
+        fields[column] = "%.6g" % (1.8 - float(fields[column]))
+        rows.append(" ".join(fields))
+    inverted = tmp_path / "offset.dat"
+    inverted.write_text("\n".join(rows) + "\n")
+    assert_refused(run("offset", inverted, params), "CAL window", "wrong polarity")

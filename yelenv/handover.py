@@ -40,7 +40,8 @@ def measure(arguments):
                                 % (len(rises), len(falls)))
     start = rises[0] + GATE_DELAY_S
     if start >= t_data:
-        raise waves.RecordError("READY rises at %.3f us, after the first data edge" % (rises[0] * 1e6))
+        raise waves.RecordError("READY rises at %.3f us, less than %g ns before the first data edge"
+                                % (rises[0] * 1e6, GATE_DELAY_S * 1e9))
 
     # Steady carrier from READY to the first data edge
     span, level = waves.window(time, dout, start, t_data, "the steady carrier after READY")

@@ -27,6 +27,9 @@ def trip_points(record, column, start, stop, threshold, name):
                                 "expected one of each" % (name, len(rises), len(falls), column))
 
     lower, upper = np.interp([rises[0], falls[0]], record["time"], record["vdiff"])
+    if lower > upper:
+        raise waves.RecordError("the %s window's %s rises at %.3f mV, above its fall at %.3f mV "
+                                "(output of the wrong polarity)" % (name, column, lower * 1e3, upper * 1e3))
     return float(lower), float(upper)
 
 
