@@ -37,7 +37,7 @@ rsp rfp 0 100
 rsn rfn 0 100
 vgndrf gndrf 0 0
 
-* CAL-mode threshold at mid-scale: while CAL is high (3.3 to 27.3 us), a current from VAV to VO
+* CAL-mode threshold at mid-scale: while CAL is high (3.3 to 28.3 us), a current from VAV to VO
 * across the calibration short sweeps VO - VAV by its on-resistance (about 2.5 kohm at tt) and
 * the comparator's own output is read, since DOUT is held low until READY
 * The sweep holds its low end for 1.5 us first: at ss_cold the comparator, still waking with the

@@ -75,7 +75,8 @@ Pins
    * - IREF
      - input
      - 100 nA drawn out of the block by the host's bias generator, within
-       +-20 %
+       +-20 %. The decode rows hold 80 nA at ff_hot; 120 nA is not run, and
+       the supply current grows with IREF
    * - EN
      - input
      - high enables. Low clamps VB and the NMOS bias line NB, turns off the
@@ -116,7 +117,8 @@ Operating conditions
    * - Carrier peak, differential, over which the bias holds
      - 50 to 500 mV
    * - Carrier peak, differential, over which data decode
-     - 200 to 500 mV on the extracted core (see Decoding range)
+     - 200 to 500 mV on the extracted core, 500 mV run at tt only (see
+       Decoding range)
    * - Data rate and modulation index
      - 2 Mb/s, h of 20 % or more
    * - Reference current (IREF)
@@ -206,10 +208,11 @@ The lower ends of the table were found on the schematic. On the extracted core
 the decode bench at ff_hot, 150 mV and h = 20 % gets 19 of 32 bits wrong
 (row decode_150mv, open), because the smallest pulse, 48.4 mV, is only about
 10 mV beyond the 38 mV half window, for less than the comparator's delay at
-that overdrive. The range that holds at every corner on the extracted core is
-therefore 200 to 500 mV, where the decode rows at 200 mV (every corner) and
-500 mV (tt) are met, and the lower ends of the table hold on the schematic
-only.
+that overdrive. The range is therefore 200 to 500 mV on the extracted core. CI
+holds it at 200 mV at every corner and at 500 mV at tt. At 500 mV the settled
+runs at ss_cold and ff_hot in the table were made on the earlier comparator and
+have not been repeated since the fourth attempt, and the lower ends of the
+table hold on the schematic only.
 
 Gain and average current against carrier
 ----------------------------------------

@@ -1063,7 +1063,7 @@ The trials are other draws of the same 20 seeds, since every change of the
 netlist moves the draws. On the extracted core the L = 4 design with a 200 nA
 NB line gave a decode latency of 224 ns at tt, against 215 ns for the landed
 comparator in the same layout, which is why the kept design has 250 nA. The
-comparator and DAC then draw about 4 uA against 1.54 uA.
+comparator and DAC then draw 3.92 uA against 1.54 uA (block bench at tt).
 
 Hand-over from calibration to reception
 ---------------------------------------
@@ -1157,5 +1157,19 @@ The decode bench's latency on the extracted core, in the clean-clone CI run of c
 267, 282 and 285 ns for the first drawn core, and 298 ns at ff_hot with IREF
 80 nA. The aim of 200 ns at tt is missed by 5 ns. The 4 Mb/s stretch row is
 now met at every corner (eyes of 0.47, 0.53 and 0.18 bit). The comparator and
-its DAC now draw about 4 uA, and the supply current at tt is 6.12 uA against
+its DAC now draw 3.92 uA on the block bench at tt, and the supply current at tt is 6.12 uA against
 the specification's 7 uA, so more current for speed is not free either.
+
+The offset bench's first CAL-mode reading
+-----------------------------------------
+
+The first offset bench with the CAL-mode sweep started its window 1 us after
+the sweep reached its low end. In the sign-off run before the fourth attempt's
+commit, the run at ss_cold and the run of tt sample 2 were refused: the
+comparator, still waking with the loop in the settle wait, only settled at the
+sweep's low end at 13.0 and 13.8 us, inside the window, so the window held two
+rising crossings. The sweep now holds its low end for 1.5 us and the window
+starts after it. Every run of the clean-clone CI run of 3d1eb1a then read its
+CAL-mode threshold. At ss_cold that threshold (+0.44 mV at code 16) is read
+while the loop is still settling, and it is a little off the threshold that the
+search meets later, since the search ends at code 16 all the same.

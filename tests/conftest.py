@@ -48,6 +48,13 @@ def run():
     return run_script
 
 
+def case_figures(module, name, params=None):
+    """Figures of a post script on a committed case, which it must accept."""
+    result = run_script(module, *case_files(name, params))
+    assert result.status == 0, result.stderr
+    return result.figures
+
+
 def assert_refused(result, *words):
     """Status 1, nothing on stdout, and a message naming what went wrong."""
     assert result.status == 1, result.stdout + result.stderr

@@ -1,21 +1,15 @@
 import pytest
 
-from conftest import assert_refused, case_files
+from conftest import assert_refused, case_figures, case_files
 
 # DOUT edges take 2 ns and are sampled at their ends and middles, so a low stretch reads within
 # 1 ns of its length.
 TOLERANCE_NS = 3
 
 
-def figures_of(run, name, params=None):
-    result = run("handover", *case_files(name, params))
-    assert result.status == 0, result.stderr
-    return result.figures
-
-
 def test_clean_handover(run):
     # DOUT rises 8 ns after READY, inside the gate delay, and follows the data 0.7 bit late.
-    figures = figures_of(run, "handover_clean")
+    figures = case_figures("handover", "handover_clean")
     assert figures["early_edges"] == 0
     assert figures["low_ns"] == 0
     assert figures["bit_errors"] == 0
@@ -24,7 +18,7 @@ def test_clean_handover(run):
 
 def test_dip_after_ready(run):
     # DOUT low for 300 ns from 49 us, 1.19 us after READY
-    figures = figures_of(run, "handover_dip")
+    figures = case_figures("handover", "handover_dip")
     assert figures["early_edges"] == 2
     assert figures["low_ns"] == pytest.approx(300, abs=TOLERANCE_NS)
     assert figures["bit_errors"] == 0
@@ -38,7 +32,7 @@ def test_dip_after_ready(run):
     ("handover_low_end_longer", 380),
 ])
 def test_low_at_both_ends_of_the_interval(run, name, low_ns):
-    figures = figures_of(run, name)
+    figures = case_figures("handover", name)
     assert figures["early_edges"] == 2
     assert figures["low_ns"] == pytest.approx(low_ns, abs=TOLERANCE_NS)
     assert figures["bit_errors"] == 0
@@ -47,7 +41,7 @@ def test_low_at_both_ends_of_the_interval(run, name, low_ns):
 
 def test_missed_first_falling_edge(run):
     # DOUT stays high through the first bit (0), then follows the data.
-    figures = figures_of(run, "handover_missed_edge")
+    figures = case_figures("handover", "handover_missed_edge")
     assert figures["bit_errors"] == 1
     assert figures["early_edges"] == 0
 
@@ -56,7 +50,7 @@ def test_bits_read_at_nine_tenths(run):
     # 0.95 bit late, every bit read at 0.9 still holds the one before it: six of the eight
     # differ from theirs (the carrier before the data reads 1). At 0.7 bit late none do
     # (test_clean_handover), which a read at mid-bit would miss six times.
-    assert figures_of(run, "handover_late")["bit_errors"] == 6
+    assert case_figures("handover", "handover_late")["bit_errors"] == 6
 
 
 def test_truncated_record_refused(run):

@@ -1,21 +1,15 @@
 import pytest
 
-from conftest import assert_refused, case_files
+from conftest import assert_refused, case_figures, case_files
 
 # DOUT edges take 10 ns, so the vdd/2 point lies 5 ns past each trip, 1 uV up the sweep.
 # The comp edges of the CAL window are centred on their trips.
 TOLERANCE_MV = 0.005
 
 
-def figures_of(run, name):
-    result = run("offset", *case_files(name))
-    assert result.status == 0, result.stderr
-    return result.figures
-
-
 def test_falling_sweep_first(run):
     # Raw trips -12 and +4 mV, trimmed -5.5 and +6.5 mV.
-    figures = figures_of(run, "offset_falling_first")
+    figures = case_figures("offset", "offset_falling_first")
     assert figures["raw_offset_mv"] == pytest.approx(-4.0, abs=TOLERANCE_MV)
     assert figures["raw_hyst_mv"] == pytest.approx(16.0, abs=TOLERANCE_MV)
     assert figures["offset_mv"] == pytest.approx(0.5, abs=TOLERANCE_MV)
@@ -24,7 +18,7 @@ def test_falling_sweep_first(run):
 
 def test_rising_sweep_first(run):
     # Raw trips -3 and +11 mV, trimmed -6.9 and +5.5 mV.
-    figures = figures_of(run, "offset_rising_first")
+    figures = case_figures("offset", "offset_rising_first")
     assert figures["raw_offset_mv"] == pytest.approx(4.0, abs=TOLERANCE_MV)
     assert figures["raw_hyst_mv"] == pytest.approx(14.0, abs=TOLERANCE_MV)
     assert figures["offset_mv"] == pytest.approx(0.7, abs=TOLERANCE_MV)
@@ -34,7 +28,7 @@ def test_rising_sweep_first(run):
 def test_cal_window_rising_sweep_first(run):
     # comp trips at -1.5 and +4.5 mV while CAL is high, the sweep rising first and DOUT held low;
     # against the raw centre of -4 mV the reception threshold lies 5.5 mV below the CAL-mode one.
-    figures = figures_of(run, "offset_falling_first")
+    figures = case_figures("offset", "offset_falling_first")
     assert figures["cal_offset_mv"] == pytest.approx(1.5, abs=TOLERANCE_MV)
     assert figures["cal_gap_mv"] == pytest.approx(6.0, abs=TOLERANCE_MV)
     assert figures["mode_shift_mv"] == pytest.approx(-5.5, abs=TOLERANCE_MV)
@@ -43,7 +37,7 @@ def test_cal_window_rising_sweep_first(run):
 def test_cal_window_falling_sweep_first(run):
     # comp trips at -3.2 and +1.8 mV, the sweep falling first: a negative centre keeps its sign,
     # and against the raw centre of +4 mV the shift is +4.7 mV.
-    figures = figures_of(run, "offset_rising_first")
+    figures = case_figures("offset", "offset_rising_first")
     assert figures["cal_offset_mv"] == pytest.approx(-0.7, abs=TOLERANCE_MV)
     assert figures["cal_gap_mv"] == pytest.approx(5.0, abs=TOLERANCE_MV)
     assert figures["mode_shift_mv"] == pytest.approx(4.7, abs=TOLERANCE_MV)
@@ -56,7 +50,7 @@ def test_cal_window_falling_sweep_first(run):
     ("offset_rising_first", 6),
 ])
 def test_final_code(run, name, code):
-    assert figures_of(run, name)["final_code"] == code
+    assert case_figures("offset", name)["final_code"] == code
 
 
 def test_chatter_refused(run):

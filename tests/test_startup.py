@@ -2,34 +2,28 @@ import math
 
 import pytest
 
-from conftest import assert_refused, case_files
+from conftest import assert_refused, case_figures, case_files
 
 # VB = 0.6 V (1 - exp(-t/8 us)) from EN, so it enters the 1 mV band 8 us * ln(600) after EN.
 SETTLE_US = 8 * math.log(600)
 T_EN_US = 2.005
 
 
-def figures_of(run, name):
-    result = run("startup", *case_files(name))
-    assert result.status == 0, result.stderr
-    return result.figures
-
-
 def test_settling_last(run):
-    figures = figures_of(run, "startup_settle_last")
+    figures = case_figures("startup", "startup_settle_last")
     assert figures["settle_us"] == pytest.approx(SETTLE_US, abs=0.01)
     assert figures["ready_us"] == pytest.approx(SETTLE_US, abs=0.01)
 
 
 def test_ready_last(run):
-    figures = figures_of(run, "startup_ready_last")
+    figures = case_figures("startup", "startup_ready_last")
     assert figures["settle_us"] == pytest.approx(SETTLE_US, abs=0.01)
     assert figures["ready_us"] == pytest.approx(70 - T_EN_US, abs=0.01)
 
 
 def test_late_glitch_sets_settling(run):
     # A 3 mV triangle from 90 to 91 us leaves the band last at 90.833 us.
-    figures = figures_of(run, "startup_glitch")
+    figures = case_figures("startup", "startup_glitch")
     assert figures["settle_us"] == pytest.approx(90.5 + 0.5 * 2 / 3 - T_EN_US, abs=0.01)
     assert figures["ready_us"] == figures["settle_us"]
 

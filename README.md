@@ -1,6 +1,6 @@
 # yelenv
 
-yelenv is a self-calibrating UHF ASK detector for the receive path of a batteryless RFID tag, on SKY130. It takes a 915 MHz carrier from the matching network and recovers data at 2 Mb/s down to a modulation index of 20 %, drawing a few microamps from one supply of 1.62 to 1.98 V over -20 to 70 C. Its bias holds over carrier peaks of 50 to 500 mV differential, and it decodes from 200 to 500 mV on the extracted core at every corner (the datasheet, Decoding range). Each time it is enabled it trims its own comparator offset.
+yelenv is a self-calibrating UHF ASK detector for the receive path of a batteryless RFID tag, on SKY130. It takes a 915 MHz carrier from the matching network and recovers data at 2 Mb/s down to a modulation index of 20 %, drawing a few microamps from one supply of 1.62 to 1.98 V over -20 to 70 C. Its bias holds over carrier peaks of 50 to 500 mV differential, and on the extracted core it decodes at 200 mV at every corner and at 500 mV at tt, the cases that CI runs (the datasheet, Decoding range). Each time it is enabled it trims its own comparator offset.
 
 The detector is a common-source NMOS pair whose drains are tied, so the carrier's fundamental cancels and its even-order term rectifies. An adaptive-bias loop holds the pair's average current IAV at 15 IREF by moving the gate bias VB, so the bias holds over the whole carrier range. A current-regenerative Schmitt comparator with a 5-bit trim DAC turns the envelope edges into CMOS data, and SAR logic sets the trim code at start-up.
 
@@ -95,7 +95,7 @@ flow/run_flow.py takes rtl/yelenv_cal.sv, the same RTL that the benches cosimula
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, ground |
 | RFP, RFN | input | carrier from the matching network, AC coupled on chip |
-| IREF | input | 100 nA drawn out of the block by the host's bias generator, within +-20 % |
+| IREF | input | 100 nA drawn out of the block by the host's bias generator, within +-20 %. The decode rows hold 80 nA at ff_hot; 120 nA is not run, and the supply current grows with IREF |
 | EN | input | high enables. Low clamps VB and the NMOS bias line NB, turns off the error amplifier's tail, holds DOUT low and resets the logic. EN must be low until the supply is up, since only EN low clears the logic |
 | CAL_EN | input | high runs the offset search after each enable. Low keeps the mid-scale code (16) |
 | CLK | input | 1 MHz calibration clock |
