@@ -306,7 +306,7 @@ and the transistors disagree).
 Layout
 ------
 
-yelenv_core is a block of 114.1 by 183.3 um. The comparator and its trim DAC
+yelenv_core is a block of 107.6 by 183.3 um. The comparator and its trim DAC
 sit at the bottom left, with the DAC's 32 units in 8 rows of 4 inside a ring of
 dummies, and the comparator's load nodes NL and NR each kept to one half of its
 core. A channel of metal-1 tracks above them joins the parts and carries the

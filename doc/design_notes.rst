@@ -1152,13 +1152,81 @@ window is narrower, so it was not kept.
 Comparator speed on the extracted core
 --------------------------------------
 
-The decode bench's latency on the extracted core, in the clean-clone CI run of commit
-3d1eb1a, was 205, 218 and 225 ns at tt, ss_cold and ff_hot, against
-267, 282 and 285 ns for the first drawn core, and 298 ns at ff_hot with IREF
-80 nA. The aim of 200 ns at tt is missed by 5 ns. The 4 Mb/s stretch row is
-now met at every corner (eyes of 0.47, 0.53 and 0.18 bit). The comparator and
-its DAC now draw 3.92 uA on the block bench at tt, and the supply current at tt is 6.12 uA against
-the specification's 7 uA, so more current for speed is not free either.
+The decode bench's latency on the extracted core, in the clean-clone CI run of
+commit 3d1eb1a, was 205, 218 and 225 ns at tt, ss_cold and ff_hot, against 267,
+282 and 285 ns for the first drawn core, and 298 ns at ff_hot with IREF 80 nA.
+The aim of 200 ns at tt was missed by 5 ns.
+
+In that run's decode record at tt, VO - VAV (averaged over a carrier period)
+passed the 36 mV half window about 25 ns after the envelope's edge, and DOUT
+followed 145 to 175 ns later, so the comparator, not the detector, sets the
+latency. A step of +-100 mV behind 400 kohm on the comparator block (schematic,
+23 fF added on NL and NR and 79 fF on the input, as extracted) shows where the
+time goes. The node that must fall drops quickly from 1.41 V to about 1.0 V and
+then crawls to where it meets the other, near 0.74 V: the other node still sits
+near 0.65 V, so the seven cross-coupled and hysteresis units on the falling
+side source almost all that the pair sinks until the other node starts to
+rise. Below about 1.0 V the falling node also carries the unit-current tracks
+of the bits steered to it, since a steering switch leaves saturation once its
+drain falls to its source. The drawn core's C0 to C4 carried 36, 49, 62, 81 and
+79 fF against 22 fF on NL, so routing only the unit currents across the array
+was not free: on the block those loads, grounded, added about 45 ns. On the
+extracted core they count for much less. Keeping the trunks of C0 to C4 and
+CC three trunk pitches apart took C0 to C2 to 29, 23 and 31 fF, and the array's
+tracks at twice their pitch took C3 and C4 to 70 and 79 fF, but with both the
+decode latency at tt was 204 ns against 205 ns. The trunks stay apart; the
+wider array pitch, which cost 20 um of height, was dropped.
+
+So the comparator is made faster at the same current, by its gate loads and
+its window. The trials, each on the comparator block bench at tt (schematic),
+on the decode bench at tt (extracted core) and on the offset bench's 20 samples
+at tt (schematic), all `signoff sim` runs outside CI on the sources of the
+commit that brought the change:
+
+=============================================  ===========  =======  =======  =======  =======  =======
+Trial                                          Block delay  Window   Block    Decode   Worst    Shift
+                                               20, 10 mV             current  latency  sample   sigma
+=============================================  ===========  =======  =======  =======  =======  =======
+landed: pair W = 4 L = 2, units L = 4          176, 242 ns  67.0 mV  3.92 uA  205 ns   0.92 mV  0.40 mV
+pair W = 3 L = 1.5, mirror L = 2               163, 228 ns  68.6 mV  3.91 uA  197 ns   1.42 mV  0.47 mV
+mirror L = 2, trunks apart                                                    202 ns   1.80 mV  0.46 mV
+pair W = 3 L = 1.5                             170, 233 ns  68.6 mV
+pair W = 4 L = 1.5                             170, 233 ns  64.3 mV
+pair W = 3 L = 1                               165, 227 ns  65.0 mV
+pair W = 4 L = 1                               165, 227 ns  61.8 mV  3.93 uA           1.09 mV  0.38 mV
+pair W = 5 L = 1.5                             171, 236 ns  61.6 mV
+pair W = 4 L = 1, NB 300 nA                    148, 206 ns  61.9 mV  4.68 uA
+pair W = 4 L = 1, NB 300 nA, two output units  150, 208 ns  60.5 mV  4.07 uA
+pair W = 4 L = 1, units L = 3.5 (kept)         148, 206 ns  61.1 mV  3.93 uA  179 ns   1.21 mV  0.42 mV
+=============================================  ===========  =======  =======  =======  =======  =======
+
+(The landed row's latency is from the clean-clone CI run of 3d1eb1a and its
+offset figures from the fourth attempt's trials; every decode latency of a
+trial with the output mirror at L = 2 or the kept design is with the trunks
+apart. The block figures are the comparator and DAC alone.) The pair at W = 4, L = 1 has half
+the gate area that VO carries, and at W/L = 4 it runs nearer weak inversion
+(gm/ID 21 against 19), so the window narrows and a given pulse overdrives it
+more; its offset is trimmed, and its threshold sigma of about 2.4 mV keeps the
+raw offset well inside the DAC's range of about 17 mV either side. Load and
+output units at L = 3.5 take an eighth off NL's and NR's gate load at the same
+current. A 300 nA NB line was as fast, but at 4.68 uA for the comparator and
+DAC it would take the supply current at tt to about 6.9 uA against 7. The
+output mirror at L = 2 saved about 3 ns but moved sample 14's shift between
+the modes from 1.67 to 2.06 mV (worst sample 1.80 mV), so the mirror stays at
+L = 4. On the extracted core the kept design gave, in `signoff sim` runs at tt
+outside CI: a decode latency of 179 ns with an eye of 0.94 bit and 6.12 uA;
+on the offset bench a worst sample of 1.39 mV over 20 (shift sigma 0.51 mV,
+raw offset sigma 2.55 mV) and a window of 65.5 mV; and on the hand-over bench
+no edge, no time low and no bit error.
+
+The offset budget (`make offset-budget`, outside CI, each matched device's
+threshold moved by its own sigma on the block bench at tt) gives the kept
+design a shift between the modes of 0.43 mV in quadrature: 0.19 and 0.21 mV
+for the cross-coupled units of each side, 0.14 and 0.15 mV for the output
+pfets, 0.13 mV for each mirror device, 0.12 mV for each side's hysteresis
+units and 0.01 to 0.02 mV for the diode units. The pair gives 2.37 mV of raw
+offset and no shift, as a threshold common to both modes should, and the trim
+step is 1.029 mV a code with CAL high and 1.026 mV in reception.
 
 The offset bench's first CAL-mode reading
 -----------------------------------------

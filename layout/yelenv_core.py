@@ -61,20 +61,20 @@ NB_L = 2.0
 NBS_SWITCH_W = 1.0          # XMPS
 
 # comparator
-COMPARATOR_PAIR_FINGER = 2.0  # XM1 and XM2, two fingers each, ABBA
-COMPARATOR_PAIR_L = 2.0
+COMPARATOR_PAIR_FINGER = 2.0  # XM1 and XM2, two fingers each, side by side
+COMPARATOR_PAIR_L = 1.0
 COMPARATOR_TAIL_UNITS = 10
 COMPARATOR_TAIL_W = 10.0
 COMPARATOR_TAIL_L = 2.0
 TAIL_SWITCH_W = 1.0         # XMTS
 COMPARATOR_LOAD_W = 0.5
-COMPARATOR_LOAD_L = 4.0
+COMPARATOR_LOAD_L = 3.5
 DIODE_UNITS = 4             # load units per side
 CROSS_UNITS = 5
 HYSTERESIS_UNITS = 2
 OUTPUT_UNITS = 4            # XMOL and XMOR, fingers of OUTPUT_W x OUTPUT_L each
 OUTPUT_W = 0.5
-OUTPUT_L = 4.0
+OUTPUT_L = 3.5
 GATE_SWITCH_W = 0.42
 COMPARATOR_CLAMP_W = 1.0
 OUTPUT_MIRROR_W = 2.0
@@ -752,11 +752,13 @@ SPACE = 0.3                 # two tracks in line
 TRUNK_PITCH = 0.9           # met3 trunks
 TRUNK = 0.5                 # covers the via2 pad
 PIN_BAND = 1.0
-PIN_ROOM = 5.0              # added on the left, where the trunks of VAV, NB, TRIM and CAL pass the core
+PIN_ROOM = 6.0              # added on the left, where the trunks of VAV, NB, TRIM and CAL pass the core
 COMPARATOR_PINS = ["VDD", "VSS", "VAV", "VO", "NB", "CAL", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "DOUTA"]
 CORE_ROWS = ("SW", "PAIR", "P1", "P2")  # rows whose channels hold NL and NR
 FAST = ("NL", "NR", "GL", "GR")         # the first stage's nodes, which no other trunk crosses
-SENSITIVE = {"O1": 2, "ON": 2, "VO": 4}    # trunks that keep this many pitches from other nets' trunks
+# trunks that keep this many pitches from other nets' trunks; the unit currents C0..C4 and CC
+# follow NL or NR through their switches below about 1 V, so they keep apart too
+SENSITIVE = {"O1": 2, "ON": 2, "VO": 4, "C0": 3, "C1": 3, "C2": 3, "C3": 3, "C4": 3, "CC": 3}
 LOCAL = "@"                 # a strip joined to its own gate bar, or "@k": a gate joined to strip k
 ALL = "*"                   # a planned trunk that joins every channel of its net
 STUB = 0.23                 # met1 stub from a gate bar

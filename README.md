@@ -127,17 +127,18 @@ The machine must have ngspice, Verilator, Icarus, OpenVAF, Magic, Netgen, KLayou
 
 ## Layout
 
-yelenv_core is drawn by one gdstk script, layout/yelenv_core.py, as a block of 114.1 by 183.3 um (20,903 um2). The comparator and its trim DAC sit at the bottom left, with the DAC's 32 units in an array of 8 rows of 4 inside a ring of dummies; each unit is a stack of two devices, and the units of a bit share their middle node through a track of their own. Above the array the comparator keeps NL to the left half of its core and NR to the right half, with the DAC's steering switches beside its gate switches, facing the input pair, and its output stage on top (design notes, Comparator and VO redrawn for their wire loads). A channel of metal-1 tracks above them joins the parts and carries the ports to the left edge, but for VO's track, which spans its risers only. The detector, the error amplifier and the reference sit above the channel: M1 and M2 in common centroid (ABBA), the ten M3 units in one row with the reference diode in the middle, and the error amplifier's pair interdigitated as ABBAABBA units. CC lies over the channel and the detector, and the CM column with RM under it is on the right. signoff/core.toml holds the drawn core to zero errors in KLayout's deck and in Magic, an LVS match with spice/yelenv_core.spice, and one row on the extracted core alone. In signoff/yelenv.toml every bench simulates the extracted core (capacitance only), with its parallel fingers merged and its shorted dummies dropped: `make extracted` runs `signoff extract` and then yelenv.reduce_extracted, which writes build/extracted/yelenv_core.reduced.spice, and signoff matches that netlist to the schematic again before it simulates it (design notes, A merged netlist for the extracted core).
+yelenv_core is drawn by one gdstk script, layout/yelenv_core.py, as a block of 107.6 by 183.3 um (19,711 um2). The comparator and its trim DAC sit at the bottom left, with the DAC's 32 units in an array of 8 rows of 4 inside a ring of dummies; each unit is a stack of two devices, and the units of a bit share their middle node through a track of their own. Above the array the comparator keeps NL to the left half of its core and NR to the right half, with the DAC's steering switches beside its gate switches, facing the input pair, and its output stage on top (design notes, Comparator and VO redrawn for their wire loads). A channel of metal-1 tracks above them joins the parts and carries the ports to the left edge, but for VO's track, which spans its risers only. The detector, the error amplifier and the reference sit above the channel: M1 and M2 in common centroid (ABBA), the ten M3 units in one row with the reference diode in the middle, and the error amplifier's pair interdigitated as ABBAABBA units. CC lies over the channel and the detector, and the CM column with RM under it is on the right. signoff/core.toml holds the drawn core to zero errors in KLayout's deck and in Magic, an LVS match with spice/yelenv_core.spice, and one row on the extracted core alone. In signoff/yelenv.toml every bench simulates the extracted core (capacitance only), with its parallel fingers merged and its shorted dummies dropped: `make extracted` runs `signoff extract` and then yelenv.reduce_extracted, which writes build/extracted/yelenv_core.reduced.spice, and signoff matches that netlist to the schematic again before it simulates it (design notes, A merged netlist for the extracted core).
 
-The schematic carried estimated wire loads until the core was drawn. The comparator's nodes carry more after extraction, which sets its speed, so the estimates and the extracted loads stand here side by side (fF, the sum of every extracted capacitor on the node, device junctions and gate overlap included; design notes, Comparator and VO redrawn for their wire loads):
+The schematic carried estimated wire loads until the core was drawn. The comparator's nodes carry more after extraction, which sets its speed, so the estimates and the extracted loads stand here side by side (fF, the sum of every capacitor that the extraction puts on the node, to ground and to other nets; the devices' junctions are in their drain and source areas and not in the sum; design notes, Comparator and VO redrawn for their wire loads, and Comparator speed on the extracted core). The column before the faster comparator is the drawn core of commit 3d1eb1a; the last is that of this layout script, read from build/extracted/yelenv_core.reduced.spice:
 
-| Node | Estimated | First drawn core | Now |
-|---|---|---|---|
-| NL, NR (the comparator's load nodes) | 10 | 47.3, 48.1 | 22.2, 23.4 |
-| VO | 30 | 88.0 | 79.4 |
-| VO to every CAL and CALB net | none | 8.4 | 0.43 |
-| NB | 20 | 143.8 | 200.5 |
-| O1, ON (output stage) | none | 13.1, 21.5 | 6.3, 10.1 |
+| Node | Estimated | First drawn core | Before the faster comparator | Now |
+|---|---|---|---|---|
+| NL, NR (the comparator's load nodes) | 10 | 47.3, 48.1 | 22.2, 23.4 | 21.7, 23.3 |
+| C0 to C4 (the DAC's unit currents, which follow NL or NR below about 1 V) | none | | 36.2, 49.1, 61.7, 80.7, 78.6 | 28.9, 22.9, 30.7, 70.5, 83.2 |
+| VO | 30 | 88.0 | 79.4 | 78.2 |
+| VO to every CAL and CALB net | none | 8.4 | 0.43 | 0.43 |
+| NB | 20 | 143.8 | 200.5 | 197.7 |
+| O1, ON (output stage) | none | 13.1, 21.5 | 6.3, 10.1 | 5.9, 9.4 |
 
 ![yelenv_core layout](doc/yelenv_core_layout.png)
 
