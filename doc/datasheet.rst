@@ -49,7 +49,7 @@ up. A part that wakes with EN high ends in reception, but with a trim code that
 was never searched.
 
 The plot shows the whole circuit decoding at tt, from the decode bench of the
-clean-clone CI run of commit 3d1eb1a (extracted core), drawn by
+clean-clone CI run of commit 859e638 (extracted core), drawn by
 yelenv.plot_decode. It gives the carrier envelope with the preamble and the
 data, VO - VAV averaged over a carrier period, and DOUT against the bits sent.
 
@@ -117,8 +117,8 @@ Operating conditions
    * - Carrier peak, differential, over which the bias holds
      - 50 to 500 mV
    * - Carrier peak, differential, over which data decode
-     - 200 to 500 mV on the extracted core, 500 mV run at tt only (see
-       Decoding range)
+     - 200 to 500 mV on the extracted core at every corner (see Decoding
+       range)
    * - Data rate and modulation index
      - 2 Mb/s, h of 20 % or more
    * - Reference current (IREF)
@@ -181,38 +181,45 @@ every bit down to 125 mV at tt and ss_cold and down to 150 mV at ff_hot, and
 failed at 100 mV at every corner, where the pulse at tt was 32 mV against a
 half window of 32 mV (design notes, Decoding range).
 
-At the top of the range, the decode bench at 500 mV and tt decoded every bit on
-the extracted core in the clean-clone CI run of commit 3d1eb1a, with an eye of
-0.96 bit. The decode deck of the CI run of commit c87cd2b, run once outside CI
-at each corner with the loop settled before the preamble, decoded every bit at
-500 mV on the extracted core (design notes, Slow acquisition at 500 mV).
+On the extracted core, in the clean-clone CI run of commit 859e638, the decode
+bench decoded every bit at 200 mV and at 500 mV at every corner, at h = 20 %
+and at h = 90 % (rows decode, decode_500mv and decode_deep_500mv), and every
+data bit at 150 mV at ff_hot (row decode_150mv), where the pulse is smallest
+against the window:
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 40 40
+   :widths: 16 21 21 21 21
 
    * - Corner
-     - Lowest carrier decoded, schematic short decks
-     - At 500 mV, settled start, run of c87cd2b
+     - 200 mV, h = 20 %
+     - 500 mV, h = 20 %
+     - 500 mV, h = 90 %
+     - 150 mV, h = 20 %
    * - tt
-     - 125 mV
-     - no error, eye 0.90 bit
-   * - ss_cold
-     - 125 mV
-     - no error, eye 0.76 bit
-   * - ff_hot
-     - 150 mV
      - no error, eye 0.94 bit
+     - no error, eye 0.96 bit
+     - no error, eye 0.90 bit
+     - not run
+   * - ss_cold
+     - no error, eye 0.90 bit
+     - no error, eye 0.86 bit
+     - no error, eye 0.80 bit
+     - not run
+   * - ff_hot
+     - no error, eye 0.94 bit
+     - no error, eye 0.97 bit
+     - no error, eye 0.91 bit
+     - no data error, one preamble bit lost, no clean eye
 
-The lower ends of the table were found on the schematic. On the extracted core
-the decode bench at ff_hot, 150 mV and h = 20 % gets 19 of 32 bits wrong
-(row decode_150mv, open), because the smallest pulse, 48.4 mV, is only about
-10 mV beyond the 38 mV half window, for less than the comparator's delay at
-that overdrive. The range is therefore 200 to 500 mV on the extracted core. CI
-holds it at 200 mV at every corner and at 500 mV at tt. At 500 mV the settled
-runs at ss_cold and ff_hot in the table were made on the earlier comparator and
-have not been repeated since the fourth attempt, and the lower ends of the
-table hold on the schematic only.
+The range is therefore 200 to 500 mV on the extracted core at every corner. At
+150 mV and ff_hot the falling edges' pulses pass the half window by only about
+15 mV, so DOUT follows them late and loses a lone bit of the preamble, and we
+do not claim that level. At the top of the range the lobe inside a run at
+h = 90 % and ss_cold, 28.4 mV, leaves the 31.7 mV half window less margin than
+the offset and seven sigma of noise ask for (design notes, Window of the
+comparator). The lower ends that the short decks above found were with the
+estimated wire loads and an earlier comparator, and hold on the schematic only.
 
 Gain and average current against carrier
 ----------------------------------------
@@ -240,7 +247,7 @@ Loop gain
 ---------
 
 The plot gives the bias loop gain with the carrier off at tt, in reception
-(CAL low) and with CAL high. It comes from the loop bench of the clean-clone CI run of commit 3d1eb1a, drawn by yelenv.plot_loop, and the plot's title names that run.
+(CAL low) and with CAL high. It comes from the loop bench of the clean-clone CI run of commit 859e638, drawn by yelenv.plot_loop, and the plot's title names that run.
 The dots mark the unity-gain frequency, where the phase margin is read.
 
 .. image:: loop_bode.png
@@ -251,7 +258,7 @@ Offset before and after trim
 The plot gives the comparator offset of each mismatch sample at tt, before
 trim (signed, at the mid-scale code) and after the search (magnitude, at the
 centre of the hysteresis window). It comes from the offset bench's sample runs of the
-clean-clone CI run of commit 3d1eb1a, drawn by yelenv.plot_offset, and
+clean-clone CI run of commit 859e638, drawn by yelenv.plot_offset, and
 the plot's title names that run. The dashed lines are the specification's
 limit of 2 mV. Every sample is under it since the fourth attempt (design
 notes, A fourth attempt on the offset after trim).
@@ -281,27 +288,31 @@ gaussian source at the comparator input, with the rms of noise_reception and a
 sample time of 1/(2 noise_bandwidth) from the noise bench at the same corner.
 The map counts errors with the decode bench's own counter (the latency is
 searched as there). The counts are in doc/ber_map.csv and the plot, whose title
-names the run. That run was made before the comparator's fourth attempt
-(design notes, A fourth attempt on the offset after trim), and the map has not
-been made again since, so it describes the earlier comparator (a 32 mV half
-window at tt against 36 mV now).
+names the run: the model and noise benches of signoff/yelenv.toml on the
+sources of commit 859e638, the comparator of the results table.
 
 .. image:: ber_map.png
    :width: 100%
 
 A count near 1000 means that DOUT does not follow the data at all. The model
 decodes every bit at h = 20 % from 200 to 500 mV at every corner, with eyes of
-0.93, 0.93 and 0.87 bit at 200 mV (tt, ss_cold, ff_hot). The transistors agree
-at the points that both have. At 200 mV and h = 20 % the decode rows have no
-error at any corner. At 200 mV and h = 10 % the model fails at tt and ff_hot
-and decodes at ss_cold, as the stretch row decode_h10 does on the transistors.
-At 150 mV and h = 20 % the model fails at ff_hot (and loses 20 bits at tt), as
-the extracted core did at ff_hot in the run of the design review (D1). The map
-is pessimistic at deep modulation and high carrier: at 500 mV and h = 75 to
-100 % it loses 238 to 398 bits, while the transistors decode every bit of
-decode_deep_500mv (h = 90 %) at tt, because the model's reversed lobe grows
-faster with the signal than the transistors' (design notes, Where the model
-and the transistors disagree).
+0.92, 0.94 and 0.92 bit at 200 mV (tt, ss_cold, ff_hot), and at 150 mV at tt
+and ss_cold. The transistors agree at the points that both have: at 200 mV and
+h = 20 % the decode rows have no error at any corner. At 150 mV and h = 20 %
+the model fails at ff_hot, where the extracted core gets every data bit right
+but loses a preamble bit (decode_150mv). At 200 mV and h = 10 % the model
+fails at tt and ff_hot and decodes at ss_cold, where the transistors lose bits
+at ff_hot alone and decode at tt with an eye of 0.28 bit (decode_h10). The
+model's comparator has a single delay, while the transistors' grows as the
+overdrive falls (148 ns at 20 mV and 206 ns at 10 mV on the block bench at
+tt). The map is pessimistic at
+deep modulation and high carrier: at 500 mV and h = 75 to 100 % it loses 48
+to 97 bits at tt and ff_hot, and at ss_cold it loses 50 to 443 bits from
+300 mV up at h = 75 to 100 % and from 400 mV up at h = 50 %, while the transistors decode every bit of decode_deep_500mv (h = 90 %)
+at every corner, because the model's reversed lobe grows faster with the
+signal than the transistors' (design notes, Where the model and the
+transistors disagree). At ss_cold the transistors' lobe, 28.4 mV at h = 90 %,
+is itself close to the half window (Decoding range).
 
 Layout
 ------
@@ -321,7 +332,7 @@ Making the table and plots
 --------------------------
 
 The table and the loop and offset plots are made from a sign-off run's folder,
-here that of the clean-clone CI run of commit 3d1eb1a, and a schematic run of
+here that of the clean-clone CI run of commit 859e638, and a schematic run of
 the same sources. From the project's root, with RUN naming the run:
 
 .. code-block:: sh

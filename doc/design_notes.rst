@@ -1117,37 +1117,57 @@ the smallest edge pulse that must decode with enough overdrive for the
 comparator's delay. In the clean-clone CI run of commit 3d1eb1a (extracted
 core, fourth attempt) the largest lobe was 19.7 mV at 500 mV and h = 90 % at
 tt, the worst offset after trim 1.26 mV and the noise 0.82 mV rms, so the half
-window must be at least about 27 mV. The offset bench's window gave half
-windows of 36.3, 34.3 and 38.1 mV at tt, ss_cold and ff_hot.
+window had to be at least about 27 mV, and the offset bench gave half windows
+of 36.3, 34.3 and 38.1 mV at tt, ss_cold and ff_hot. The decode bench at
+ff_hot, 150 mV and h = 20 % then got 19 of 32 bits wrong, and at h = 10 % it
+lost 19 and 13 bits at tt and ff_hot: a pulse about 10 mV beyond the trip point
+for some 150 ns did not trip the comparator, whose delay at 10 mV of overdrive
+was 242 ns on the block bench at tt. A trial with the input pair at W = 8 gave
+a half window of 29 mV at tt on the schematic but a block delay of 191 ns
+against 176 ns, so it was not kept.
 
-The pulses that must pass are smaller than the plan's rule allows for such a
-window (twice the half window):
+The faster comparator (Comparator speed on the extracted core) narrows the
+window and shortens the delay at once: its pair at W = 4, L = 1 runs nearer
+weak inversion, and its delay at 10 mV of overdrive is 206 ns on the block
+bench. In the clean-clone CI run of commit 859e638 the offset bench gave half
+windows of 32.7, 31.7 and 33.8 mV at tt, ss_cold and ff_hot, and the decode
+bench on the extracted core:
 
-=====================================  =========  ==========  ==========
-Case, extracted core                   Pulse      Half window  Bit errors
-=====================================  =========  ==========  ==========
-200 mV, h = 20 %, tt                   95.7 mV    36.3 mV      0
-200 mV, h = 20 %, ff_hot               77.7 mV    38.1 mV      0
-200 mV, IREF 80 nA, ff_hot             64.9 mV    38.1 mV      0
-150 mV, h = 20 %, ff_hot               48.4 mV    38.1 mV      19
-200 mV, h = 10 %, tt                   46.7 mV    36.3 mV      19
-200 mV, h = 10 %, ff_hot               40.2 mV    38.1 mV      13
-200 mV, h = 10 %, ss_cold              57.8 mV    34.3 mV      0
-=====================================  =========  ==========  ==========
+=====================================  =========  ===========  ==========  =========
+Case, extracted core                   Pulse      Half window  Bit errors  Eye
+=====================================  =========  ===========  ==========  =========
+200 mV, h = 20 %, tt                   98.1 mV    32.7 mV      0           0.94 bit
+200 mV, h = 20 %, ss_cold              119.0 mV   31.7 mV      0           0.90 bit
+200 mV, h = 20 %, ff_hot               79.9 mV    33.8 mV      0           0.94 bit
+200 mV, IREF 80 nA, ff_hot             66.0 mV    33.8 mV      0           0.89 bit
+150 mV, h = 20 %, ff_hot               48.5 mV    33.8 mV      0           0
+200 mV, h = 10 %, tt                   47.1 mV    32.7 mV      0           0.28 bit
+200 mV, h = 10 %, ss_cold              58.5 mV    31.7 mV      0           0.90 bit
+200 mV, h = 10 %, ff_hot               40.5 mV    33.8 mV      13          0
+=====================================  =========  ===========  ==========  =========
 
-(The half window is that of the offset bench, carrier off; IREF 80 nA also
-narrows it somewhat.) A pulse 10 mV beyond the trip point for about 150 ns does
-not trip the comparator, whose delay at 10 mV of overdrive is 242 ns on the
-block bench at tt. Passing the 150 mV and h = 10 % cases by the plan's rule
-needs a half window of about 20 to 24 mV, below the 27 mV that the lobe needs,
-so no fixed window serves both ends. A window that tracks the carrier level,
-which VB measures, is the answer that the plan names, and it is not built. We
-kept the window, which also keeps the hand-over's margin (design review,
-Hand-over from calibration to reception), and the decode_150mv row stays open.
-A trial with the input pair at W = 8 gave a half window of 29 mV at tt on the
-schematic but a block delay of 191 ns against 176 ns at 20 mV of overdrive,
-and it would have left the lobe with little margin at ss_cold, where the
-window is narrower, so it was not kept.
+(The half window is that of the offset bench, carrier off.) At 150 mV every
+data bit is right, but one bit of the preamble is lost at every sampling
+latency, so there is no clean eye: the falling edges' pulses pass the half
+window by about 15 mV, and DOUT follows them 280 to 470 ns after the
+envelope's edge, or not at all for a lone bit. At h = 10 % and ff_hot the
+pulse passes the window by 7 mV and 13 bits are lost.
+
+The narrower window leaves less room above the lobes. At 500 mV and h = 90 %
+the lobe inside a run was 16.8, 28.4 and 16.5 mV at tt, ss_cold and ff_hot in
+the same run. With the worst offset after trim (1.39 mV) and seven sigma of
+the noise estimate (0.85 to 0.87 mV rms), the half window needs about 24.3 mV
+at tt and 23.9 mV at ff_hot, which it has, but 35.8 mV at ss_cold against
+31.7 mV. The transient decodes every bit there, since it carries no noise, and
+the window that the plan asks for at that corner and level, with its noise
+margin, is not met by this fixed window. The earlier design was not run at
+that corner and level; with the same lobe its 34.3 mV half window at ss_cold
+would also have been short of 35.8 mV. Passing the smallest pulses
+by the plan's rule (twice the half window) needs a half window of about 20 to
+24 mV, so no fixed window serves both ends. A window that tracks the carrier
+level, which VB measures, is the answer that the plan names, and it is not
+built; the open items list both ends (decode:150mv_eye,
+window:deep_lobe_ss_cold).
 
 Comparator speed on the extracted core
 --------------------------------------
@@ -1180,8 +1200,8 @@ wider array pitch, which cost 20 um of height, was dropped.
 So the comparator is made faster at the same current, by its gate loads and
 its window. The trials, each on the comparator block bench at tt (schematic),
 on the decode bench at tt (extracted core) and on the offset bench's 20 samples
-at tt (schematic), all `signoff sim` runs outside CI on the sources of the
-commit that brought the change:
+at tt (schematic), all `signoff sim` runs outside CI on the sources of commit
+859e638, which brought the change, or on the variants named:
 
 =============================================  ===========  =======  =======  =======  =======  =======
 Trial                                          Block delay  Window   Block    Decode   Worst    Shift
@@ -1217,7 +1237,12 @@ L = 4. On the extracted core the kept design gave, in `signoff sim` runs at tt
 outside CI: a decode latency of 179 ns with an eye of 0.94 bit and 6.12 uA;
 on the offset bench a worst sample of 1.39 mV over 20 (shift sigma 0.51 mV,
 raw offset sigma 2.55 mV) and a window of 65.5 mV; and on the hand-over bench
-no edge, no time low and no bit error.
+no edge, no time low and no bit error. The clean-clone CI run of commit
+859e638 gave the same figures at tt, and decode latencies of 179, 188 and
+188 ns at tt, ss_cold and ff_hot (241 ns at ff_hot with IREF 80 nA), against
+205, 218 and 225 ns before. The 4 Mb/s stretch row is met at every corner with
+eyes of 0.62, 0.63 and 0.63 bit, and the h = 10 % stretch row now loses bits
+at ff_hot alone (Window of the comparator).
 
 The offset budget (`make offset-budget`, outside CI, each matched device's
 threshold moved by its own sigma on the block bench at tt) gives the kept

@@ -308,12 +308,16 @@ held then.
      - high
      - The steering switches stand beside the load units, and NL and NR
        carry 22 fF each. The comparator runs at 2.5 times the bias, and its
-       block bench prints the delay at 10 mV of overdrive. The README and the
-       datasheet give 200 to 500 mV, measured on the extracted core. The
-       window is kept (design notes, Window of the comparator).
-     - decode_150mv at ff_hot, open: 19 of 32 bits wrong, with a pulse of
-       48.4 mV against a half window of about 38 mV. The decode rows at
-       200 mV at every corner are met.
+       block bench prints the delay at 10 mV of overdrive. Its pair at W = 4,
+       L = 1 and its load units at L = 3.5 then made it faster and its window
+       narrower (design notes, Comparator speed on the extracted core, and
+       Window of the comparator). The README and the datasheet give 200 to
+       500 mV at every corner, measured on the extracted core.
+     - decode_150mv at ff_hot, met in the clean-clone CI run of 859e638: no
+       data bit wrong, with a pulse of 48.5 mV against a 33.8 mV half window,
+       but one preamble bit lost and no clean eye (open item
+       decode:150mv_eye). decode_500mv and decode_deep_500mv are met at every
+       corner, and the decode rows at 200 mV too.
    * - D2
      - Offset bench, 20 samples at tt, extracted core: sample 18 went from
        1.86 mV before trim to 6.35 mV after, and with no mismatch the two
@@ -326,7 +330,8 @@ held then.
        output stage, the loads' gm/ID and the trim step in CAL (design notes,
        A fourth attempt on the offset after trim).
      - offset_mismatch, met on the extracted core at tt: worst sample
-       1.26 mV, shift sigma 0.32 mV.
+       1.39 mV, shift sigma 0.51 mV (clean-clone CI run of 859e638; 1.26 and
+       0.32 mV before the faster comparator).
    * - D3
      - A 200 mV carrier on through calibration, extracted core at tt and
        ss_cold: DOUT was high for about 100 ns at READY, then low for 6 us
@@ -373,9 +378,10 @@ edges and the kicks through at each corner. Findings H1, H2 and H4 are open.
        kick and to noise.
      - high
      - Not built. A preset unit of its own, used only in the hand-over, would
-       make the push independent of the code. With the fourth attempt's LSB
-       of about 1.1 mV the 20 samples' codes at tt lie from 12 to 18 on the
-       extracted core, so the push is at least 13 LSB (about 14 mV) there.
+       make the push independent of the code. With an LSB of about 1.03 mV
+       the 20 samples' codes at tt lie from 11 to 20 on the extracted core
+       (clean-clone CI run of 859e638), so the push is at least 11 LSB (about
+       11 mV) there.
      - handover rows, without mismatch. No row runs the hand-over over the
        mismatch samples.
    * - H2
@@ -398,8 +404,9 @@ edges and the kicks through at each corner. Findings H1, H2 and H4 are open.
        smaller half window, which would leave less margin to hold '1' at the
        hand-over.
      - high
-     - The window is kept (design notes, Window of the comparator), so the
-       hand-over keeps its margin.
+     - The window was kept at first. The faster comparator narrows it from
+       72.6 to 65.5 mV at tt on the extracted core (design notes, Window of
+       the comparator), and the hand-over rows stay met at every corner.
      - decode_150mv, decode_iref_low and the handover rows.
    * - H5
      - A reader's edge during the three hand-over clocks is lost.
