@@ -1190,12 +1190,13 @@ rise. Below about 1.0 V the falling node also carries the unit-current tracks
 of the bits steered to it, since a steering switch leaves saturation once its
 drain falls to its source. The drawn core's C0 to C4 carried 36, 49, 62, 81 and
 79 fF against 22 fF on NL, so routing only the unit currents across the array
-was not free: on the block those loads, grounded, added about 45 ns. On the
-extracted core they count for much less. Keeping the trunks of C0 to C4 and
-CC three trunk pitches apart took C0 to C2 to 29, 23 and 31 fF, and the array's
-tracks at twice their pitch took C3 and C4 to 70 and 79 fF, but with both the
-decode latency at tt was 204 ns against 205 ns. The trunks stay apart; the
-wider array pitch, which cost 20 um of height, was dropped.
+was not free: on the block (pair W = 4, L = 2, output mirror L = 2) those
+loads, grounded, added about 45 ns. On the extracted core they count for much
+less. With the trunks of C0 to C4 and CC three trunk pitches apart and the
+array's tracks at twice their pitch, C0 to C4 carried 18, 25, 50, 70 and
+79 fF, and the decode latency at tt was 204 ns against 205 ns. The trunks stay
+apart; the wider array pitch, which cost 20 um of height, was dropped. In the
+kept layout C0 to C4 carry 29, 23, 31, 71 and 83 fF (README, Layout).
 
 So the comparator is made faster at the same current, by its gate loads and
 its window. The trials, each on the comparator block bench at tt (schematic),
@@ -1221,9 +1222,9 @@ pair W = 4 L = 1, units L = 3.5 (kept)         148, 206 ns  61.1 mV  3.93 uA  17
 =============================================  ===========  =======  =======  =======  =======  =======
 
 (The landed row's latency is from the clean-clone CI run of 3d1eb1a and its
-offset figures from the fourth attempt's trials; every decode latency of a
-trial with the output mirror at L = 2 or the kept design is with the trunks
-apart. The block figures are the comparator and DAC alone.) The pair at W = 4, L = 1 has half
+offset figures from the fourth attempt's trials. The second row's decode
+latency is without the trunks apart, the third's and the kept design's with
+them. The block figures are the comparator and DAC alone.) The pair at W = 4, L = 1 has half
 the gate area that VO carries, and at W/L = 4 it runs nearer weak inversion
 (gm/ID 21 against 19), so the window narrows and a given pulse overdrives it
 more; its offset is trimmed, and its threshold sigma of about 2.4 mV keeps the
@@ -1231,7 +1232,7 @@ raw offset well inside the DAC's range of about 17 mV either side. Load and
 output units at L = 3.5 take an eighth off NL's and NR's gate load at the same
 current. A 300 nA NB line was as fast, but at 4.68 uA for the comparator and
 DAC it would take the supply current at tt to about 6.9 uA against 7. The
-output mirror at L = 2 saved about 3 ns but moved sample 14's shift between
+output mirror at L = 2 saved 2 to 3 ns of decode latency but moved sample 14's shift between
 the modes from 1.67 to 2.06 mV (worst sample 1.80 mV), so the mirror stays at
 L = 4. On the extracted core the kept design gave, in `signoff sim` runs at tt
 outside CI: a decode latency of 179 ns with an eye of 0.94 bit and 6.12 uA;

@@ -25,8 +25,9 @@ XM2 NR INN TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8
 * The kit's narrow-width bins give a W = 0.5 device about twice the current per micron of a W = 2
 * one, so every load and the output stage are built from the same unit and the ratios are counts.
 * L = 3.5 at about 125 nA a unit puts the units near gm/ID 10 with 4.4 mV of threshold sigma, which
-* keeps their share of the shift between CAL and reception small and the gain in CAL high. L = 4
-* was 16 % slower on the block bench for a shift sigma of 0.40 against 0.42 mV over 20 samples.
+* keeps their share of the shift between CAL and reception small and the gain in CAL high. With the
+* same pair, L = 4 was 11 % slower on the block bench (165 against 148 ns at 20 mV of overdrive) for
+* a shift sigma of 0.38 against 0.42 mV over 20 samples.
 
 * diode loads, 4 units
 XMDL0 NL NL VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=3.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1  $ 250 nA/um, near gm/ID 10 with the narrow-width bins
