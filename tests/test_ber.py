@@ -16,18 +16,18 @@ SMALL_PREAMBLE_PULSE_MV = 100.0
 STEP_BITS = 1 / 500
 
 
-def test_known_pattern_counts_zero(run):
+def test_known_pattern_counts_zero():
     figures = case_figures("ber", "decode_half")
     assert figures["bit_errors"] == 0
     assert figures["preamble_errors"] == 0
     assert set(figures) == {"bit_errors", "preamble_errors", "eye_bits", "latency_ns", "pulse_mv", "lobe_mv"}
 
 
-def test_clean_eye_is_one_bit(run):
+def test_clean_eye_is_one_bit():
     assert case_figures("ber", "decode_half")["eye_bits"] == pytest.approx(1.0, abs=STEP_BITS)
 
 
-def test_early_flip_narrows_the_eye(run):
+def test_early_flip_narrows_the_eye():
     # DOUT leaves the run of seven ones 0.3 bit early: no error at the chosen latency,
     # but only 0.7 bit of sampling range is clean.
     figures = case_figures("ber", "decode_early_flip")
@@ -36,27 +36,27 @@ def test_early_flip_narrows_the_eye(run):
     assert figures["latency_ns"] == pytest.approx(0.35 * BIT_NS, abs=2.0)
 
 
-def test_missed_preamble_bit_is_counted(run):
+def test_missed_preamble_bit_is_counted():
     figures = case_figures("ber", "decode_preamble_miss")
     assert figures["bit_errors"] == 0
     assert figures["preamble_errors"] == 1
     assert figures["eye_bits"] == 0
 
 
-def test_preamble_pulse_is_judged(run):
+def test_preamble_pulse_is_judged():
     figures = case_figures("ber", "decode_small_preamble")
     assert figures["pulse_mv"] == pytest.approx(SMALL_PREAMBLE_PULSE_MV * (1 + np.sinc(50 / 400)) / 2,
                                                 rel=0.005)
 
 
-def test_inverted_pattern_counts_every_bit(run):
+def test_inverted_pattern_counts_every_bit():
     figures = case_figures("ber", "decode_inverted")
     assert figures["bit_errors"] == 32
     assert figures["preamble_errors"] == 2
     assert figures["eye_bits"] == 0
 
 
-def test_slipped_pattern_counts_the_transitions(run):
+def test_slipped_pattern_counts_the_transitions():
     # DOUT 1.5 bits late: every latency in range samples the previous bit, which
     # differs at the 11 edges of the data (the first from the preamble's last '0').
     assert case_figures("ber", "decode_slipped")["bit_errors"] == 11
@@ -64,14 +64,14 @@ def test_slipped_pattern_counts_the_transitions(run):
 
 @pytest.mark.parametrize("name, delay_bits", [("decode_edges", 0.3), ("decode_late", 0.8),
                                                ("decode_half", 0.5)])
-def test_latency_centres_the_eye(run, name, delay_bits):
+def test_latency_centres_the_eye(name, delay_bits):
     figures = case_figures("ber", name)
     assert figures["bit_errors"] == 0
     # DOUT edges end 0.1 ns before the delayed boundary and last 0.5 ns.
     assert figures["latency_ns"] == pytest.approx(delay_bits * BIT_NS, abs=2.0)
 
 
-def test_pulse_and_lobe(run):
+def test_pulse_and_lobe():
     figures = case_figures("ber", "decode_edges")
     assert figures["pulse_mv"] == pytest.approx(PULSE_MV, rel=0.005)
     assert figures["lobe_mv"] == pytest.approx(LOBE_MV, rel=0.005)

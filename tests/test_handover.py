@@ -7,7 +7,7 @@ from conftest import assert_refused, case_figures, case_files
 TOLERANCE_NS = 3
 
 
-def test_clean_handover(run):
+def test_clean_handover():
     # DOUT rises 8 ns after READY, inside the gate delay, and follows the data 0.7 bit late.
     figures = case_figures("handover", "handover_clean")
     assert figures["early_edges"] == 0
@@ -16,7 +16,7 @@ def test_clean_handover(run):
     assert figures["ready_us"] == pytest.approx(46.37, abs=0.001)
 
 
-def test_dip_after_ready(run):
+def test_dip_after_ready():
     # DOUT low for 300 ns from 49 us, 1.19 us after READY
     figures = case_figures("handover", "handover_dip")
     assert figures["early_edges"] == 2
@@ -31,7 +31,7 @@ def test_dip_after_ready(run):
     # low for 80 ns from the start and 300 ns before the first data edge
     ("handover_low_end_longer", 380),
 ])
-def test_low_at_both_ends_of_the_interval(run, name, low_ns):
+def test_low_at_both_ends_of_the_interval(name, low_ns):
     figures = case_figures("handover", name)
     assert figures["early_edges"] == 2
     assert figures["low_ns"] == pytest.approx(low_ns, abs=TOLERANCE_NS)
@@ -39,14 +39,14 @@ def test_low_at_both_ends_of_the_interval(run, name, low_ns):
     assert figures["ready_us"] == pytest.approx(45.23, abs=0.001)
 
 
-def test_missed_first_falling_edge(run):
+def test_missed_first_falling_edge():
     # DOUT stays high through the first bit (0), then follows the data.
     figures = case_figures("handover", "handover_missed_edge")
     assert figures["bit_errors"] == 1
     assert figures["early_edges"] == 0
 
 
-def test_bits_read_at_nine_tenths(run):
+def test_bits_read_at_nine_tenths():
     # 0.95 bit late, every bit read at 0.9 still holds the one before it: six of the eight
     # differ from theirs (the carrier before the data reads 1). At 0.7 bit late none do
     # (test_clean_handover), which a read at mid-bit would miss six times.

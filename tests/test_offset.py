@@ -7,7 +7,7 @@ from conftest import assert_refused, case_figures, case_files
 TOLERANCE_MV = 0.005
 
 
-def test_falling_sweep_first(run):
+def test_falling_sweep_first():
     # Raw trips -12 and +4 mV, trimmed -5.5 and +6.5 mV.
     figures = case_figures("offset", "offset_falling_first")
     assert figures["raw_offset_mv"] == pytest.approx(-4.0, abs=TOLERANCE_MV)
@@ -16,7 +16,7 @@ def test_falling_sweep_first(run):
     assert figures["hyst_mv"] == pytest.approx(12.0, abs=TOLERANCE_MV)
 
 
-def test_rising_sweep_first(run):
+def test_rising_sweep_first():
     # Raw trips -3 and +11 mV, trimmed -6.9 and +5.5 mV.
     figures = case_figures("offset", "offset_rising_first")
     assert figures["raw_offset_mv"] == pytest.approx(4.0, abs=TOLERANCE_MV)
@@ -25,7 +25,7 @@ def test_rising_sweep_first(run):
     assert figures["hyst_mv"] == pytest.approx(12.4, abs=TOLERANCE_MV)
 
 
-def test_cal_window_rising_sweep_first(run):
+def test_cal_window_rising_sweep_first():
     # comp trips at -1.5 and +4.5 mV while CAL is high, the sweep rising first and DOUT held low;
     # against the raw centre of -4 mV the reception threshold lies 5.5 mV below the CAL-mode one.
     figures = case_figures("offset", "offset_falling_first")
@@ -34,7 +34,7 @@ def test_cal_window_rising_sweep_first(run):
     assert figures["mode_shift_mv"] == pytest.approx(-5.5, abs=TOLERANCE_MV)
 
 
-def test_cal_window_falling_sweep_first(run):
+def test_cal_window_falling_sweep_first():
     # comp trips at -3.2 and +1.8 mV, the sweep falling first: a negative centre keeps its sign,
     # and against the raw centre of +4 mV the shift is +4.7 mV.
     figures = case_figures("offset", "offset_rising_first")
@@ -49,7 +49,7 @@ def test_cal_window_falling_sweep_first(run):
     # 00110: 12 with the bits reversed; trim4 is high until the search clears it
     ("offset_rising_first", 6),
 ])
-def test_final_code(run, name, code):
+def test_final_code(name, code):
     assert case_figures("offset", name)["final_code"] == code
 
 

@@ -9,19 +9,19 @@ SETTLE_US = 8 * math.log(600)
 T_EN_US = 2.005
 
 
-def test_settling_last(run):
+def test_settling_last():
     figures = case_figures("startup", "startup_settle_last")
     assert figures["settle_us"] == pytest.approx(SETTLE_US, abs=0.01)
     assert figures["ready_us"] == pytest.approx(SETTLE_US, abs=0.01)
 
 
-def test_ready_last(run):
+def test_ready_last():
     figures = case_figures("startup", "startup_ready_last")
     assert figures["settle_us"] == pytest.approx(SETTLE_US, abs=0.01)
     assert figures["ready_us"] == pytest.approx(70 - T_EN_US, abs=0.01)
 
 
-def test_late_glitch_sets_settling(run):
+def test_late_glitch_sets_settling():
     # A 3 mV triangle from 90 to 91 us leaves the band last at 90.833 us.
     figures = case_figures("startup", "startup_glitch")
     assert figures["settle_us"] == pytest.approx(90.5 + 0.5 * 2 / 3 - T_EN_US, abs=0.01)
