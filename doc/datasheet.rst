@@ -271,11 +271,14 @@ Noise
 The noise bench runs .noise about the settled operating point with the carrier
 off, from the core's own devices. The circuit is clocked and ngspice has no
 periodic noise analysis, so these figures are estimates. In reception the
-noise of VO - VAV over 1 kHz to 100 MHz is about 0.8 mV rms at every corner,
-mostly the pair's shot noise (56 % of the power), then RB (25 %), M3 (14 %) and
-RM (3.5 %). With CAL high the transmission gate shorts VO to VAV and the
-comparator sees 0.04 to 0.07 mV, and its own noise referred to its input is
-about 0.1 mV. The rows noise_reception, noise_calibration, noise_comparator and
+noise of VO - VAV over 1 kHz to 100 MHz was 0.85 to 0.87 mV rms at the three
+corners in the clean-clone CI run of commit 859e638. The noise bench's device
+summary in the first runs on the extracted core, before the comparator's
+fourth attempt, gave it mostly as the pair's shot noise (56 % of the power),
+then RB (25 %), M3 (14 %) and RM (3.5 %); that split was not read again since
+(design notes, Noise bench traps). With CAL high the transmission gate shorts
+VO to VAV and the comparator sees 0.04 to 0.07 mV, and its own noise referred
+to its input is 0.09 to 0.10 mV, in the same run. The rows noise_reception, noise_calibration, noise_comparator and
 noise_bandwidth of the results table give the figures at each corner.
 
 Bit error map

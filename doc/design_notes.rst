@@ -1245,6 +1245,18 @@ no edge, no time low and no bit error. The clean-clone CI run of commit
 eyes of 0.62, 0.63 and 0.63 bit, and the h = 10 % stretch row now loses bits
 at ff_hot alone (Window of the comparator).
 
+Three other levers were tried on the block step above and dropped. Clamps of W = 4
+instead of 1 took the latched swing from 0.76 to 0.67 V but saved only 2 ns.
+Steering switches of L = 2 to 8 instead of 0.5, meant to lower the voltage
+below which a unit-current track follows its load node, changed the delay by
+less than 5 ns either way. Clamps of the kit's low-threshold nfet saved about
+9 ns, but the specification names nfet_01v8 and pfet_01v8 alone, so they
+were not considered further. With the shorter units the comparator part grew
+narrower, and the layout script stopped with "no room for a trunk of CAL
+near 13.445": the trunks of VAV, NB, TRIM and CAL on the part's left no
+longer fitted beside the core. PIN_ROOM, the room added on that side, went
+from 5 to 6 um, and the part is still 6.5 um narrower than before.
+
 The offset budget (`make offset-budget`, outside CI, each matched device's
 threshold moved by its own sigma on the block bench at tt) gives the kept
 design a shift between the modes of 0.43 mV in quadrature: 0.19 and 0.21 mV

@@ -73,7 +73,7 @@ Rows of the project's own:
 
 The decode bench's pulse, lobe and latency at the three corners were 98.1, 119.0 and 79.9 mV, 3.2, 3.7 and 3.0 mV, and 179, 188 and 188 ns on the extracted core, against half windows of 32.7, 31.7 and 33.8 mV on the offset bench. The comparator's input pair at W = 4, L = 1 halves the gate load on VO and narrows the window, and its load and output units at L = 3.5 take an eighth off its load nodes' gate load at the same current (design notes, Comparator speed on the extracted core), so its latency at tt is 179 ns, against 205 ns before and 267 ns in the first drawn core. The loop settles on the carrier before the data (design notes, Acquisition at a lower carrier): VB moved by 0.008 to 0.019 mV/us over the 915 MHz preamble at the three corners. At 500 mV every bit was right at every corner, with eyes of 0.96, 0.86 and 0.97 bit, and at h = 90 % and 500 mV too, with eyes of 0.90, 0.80 and 0.91 bit and lobes inside a run of 16.8, 28.4 and 16.5 mV. At ss_cold that lobe leaves the 31.7 mV half window less margin than the offset and seven sigma of noise ask for, which is on the list of open items. At h = 90 % and 200 mV and tt the lobe was 9.2 mV and the eye 0.94 bit. The 4 Mb/s stretch row is met at every corner, with eyes of 0.62, 0.63 and 0.63 bit. The h = 10 % stretch row is met at tt and ss_cold and misses 13 bits at ff_hot, where the smallest pulse, 40.5 mV, passes the 33.8 mV half window by 7 mV. At 150 mV, h = 20 % and ff_hot every data bit is right (decode_150mv), but a lone preamble bit is lost at every sampling latency, so there is no clean eye there, which is also on the list; no fixed window both passes such pulses with margin and rejects the deep lobes with the offset and noise (design notes, Window of the comparator). With the carrier on through calibration, DOUT was high from READY to the first data edge at every corner, and the data that followed was right (the hand-over bench).
 
-signoff/core.toml passed whole in that run: zero errors in KLayout's deck and in Magic, an LVS match, the core_iav row (1.55, 1.50 and 1.59 uA at tt, ss_cold and ff_hot, within 1.275 to 1.725 uA), and its planted layout fault caught by LVS. signoff/yelenv.toml passed whole too (SIGNOFF PASS): every one of its 29 rows was met, and its three planted faults were caught (the error amplifier's mirror load and its input pair drawn near the minimum length, and the calibration logic's decision inverted). offset_mismatch is met: the worst of the 20 samples at tt is 1.39 mV after trim. The list of open items (signoff/pending) holds findings of the project's own that no row fails.
+signoff/core.toml passed whole in that run: zero errors in KLayout's deck and in Magic, an LVS match, the core_iav row (1.55, 1.50 and 1.59 uA at tt, ss_cold and ff_hot, within 1.275 to 1.725 uA), and its planted layout fault caught by LVS. signoff/yelenv.toml passed whole too (SIGNOFF PASS): every one of its 29 rows was met, and its three planted faults were caught (the error amplifier's mirror load and its input pair drawn near the minimum length, and the calibration logic's decision inverted). offset_mismatch is met: the worst of the 20 samples at tt is 1.39 mV after trim. The list of open items (signoff/pending) holds the stretch row decode_h10, missed at ff_hot and gating nothing, and findings of the project's own that no row fails.
 
 The plot is the decode run at tt of that CI run (extracted core), drawn by yelenv.plot_decode as `make decode-tt` draws its own run: the carrier envelope with the preamble and the data, VO - VAV averaged over a carrier period, and DOUT against the bits sent. The record starts 1 us before the switch to 915 MHz, and over that first microsecond the average over a 915 MHz period still carries the ripple of the 45.75 MHz carrier.
 
